@@ -1,0 +1,43 @@
+kauswitchamp power amplifier, carrier-steady operation
+.include circuits/kauswitchamp.spice
+
+* supplies, amplifier and 50 ohm load
+.include benches/amplifier.inc
+
+* carrier, 0.8 vpp open circuit behind 50 ohm
+* the source starts mid-edge at its own mean, so the coupling capacitor
+* begins at the carrier-steady bias instead of recovering from a rail
+vcarrier carrier 0 pulse(-0.4 0.4 -50p 100p 100p 455.6p 1.11111n)
+rsource carrier rfin 50
+
+* enable held high through the host's 1 kohm
+ven en_source 0 {vdd}
+ren en_source en 1k
+
+* switch threshold, one finger copy
+vthd vth_drain 0 0.1
+vthg vth_gate 0 0
+xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=1.16 ps=1.16
+
+.control
+set num_threads=1
+
+dc vthg 0.2 1.4 0.005
+meas dc vth_v when i(vthd)=-10u
+if vth_v > 0
+  echo "vth_v = $&vth_v"
+else
+  echo "threshold search failed"
+end
+
+save rfout rfin carrier xdut.drain xdut.gate i(vdd) i(vpa)
++ @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
++ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i]
+tran 2p 111.2n 60n 2p
+set wr_singlescale
+set wr_vecnames
+wrdata pa.txt v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.gate) i(vdd) i(vpa)
++ @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
++ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i]
+.endc
+.end

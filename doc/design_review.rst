@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below is a case that failed on paper,
+with the change made for it and the bench that now covers it. A second reading
+of the plan added cases 9 and 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - EN rising after park, a supply ramp with EN high or a stopped carrier
+       leaves the input stage away from its trip point, the driver holds the
+       switch on for about 20 ns and the released feed coil rings the drain to
+       7 to 12 V.
+     - high
+     - The pulse former makes each pulse from a rising edge of the squared
+       carrier (the carrier ANDed with its own delayed complement), so any
+       static input gives a low gate.
+     - keyed bench (EN edges, carrier stopped high and low, supply ramp with EN
+       high), row peak_edges at 1.65 V at every corner, and the planted fault
+       that ANDs the carrier with its delayed copy
+   * - 2
+     - A duty set by inverter skew shrinks to 0.16 at ss_hot and vanishes at
+       ss_cold, because gate delays spread 1.7 to 3 times over the corners.
+     - high
+     - The pulse width comes from a poly resistor and MIM capacitor. The
+       network is tuned for a duty of 0.3, and the peak stays within 2.56 to
+       2.68 vdd from 0.2 to 0.4.
+     - pa and driver benches print the duty at the switch threshold at every
+       corner; the corner crossings are run once outside CI
+   * - 3
+     - The budget left out the feed coil's loss and sized the switch on its
+       small-signal on-resistance. A 1.2 mm switch saturates at 30 mA at the
+       slow corners, so neither 10 dBm at tt nor 8 dBm at ss is reached.
+     - high
+     - The feed coil's loss is counted, the switch is 2.4 mm sized on
+       saturation current at 1.35 V, the load is 88 ohm with q near 1.1.
+     - pa prints the loss in the switch and in each coil and the switch peak
+       current; the switch bench gives on-resistance and saturation current at
+       every corner
+   * - 4
+     - A low-pass L-match at loaded Q 3 gives only -28 to -30 dBc of second
+       harmonic, less at ff_cold with low capacitance.
+     - high
+     - A series Lt and Ct trap at 1.8 GHz is the match's shunt arm, and the
+       series resonator's loaded Q drops to 2.
+     - network bench (second-harmonic rejection at low, nominal and high
+       capacitance) and row h2 at every corner
+   * - 5
+     - The aged shift cannot go on the kit's switch subcircuit as planned.
+       Altering the inner delvto replaces the kit's own ss shift and mulu0 of
+       0.91 cuts only 7%, so loss_db reads 0 dB and passes.
+     - high
+     - The threshold moves through the kit's hook
+       sw_vth0_sky130_fd_pr__nfet_g5v0d10v5_mc with alterparam and reset, and
+       mulu0 is found on a copy of a switch group for a 9% cut in all. loss_db
+       is printed only when the copy shows 2.5 +- 0.2% and 9 +- 0.5%.
+     - aged bench at ss_hot; measurement tests that withhold loss_db for a
+       missing or wrong shift
+   * - 6
+     - The start-up figure took the run's own last window as settled, so an
+       amplifier that never starts reads 0 ns.
+     - medium
+     - Settled means at least 8 dBm and flat within 0.1 dB over the last
+       100 ns. The figure is the last exit from 1 dB of it, and none is
+       printed otherwise.
+     - startup bench; measurement tests with a never-started, a late and an
+       overshooting envelope
+   * - 7
+     - pa started with the carrier at one rail, so its window sat inside the
+       self-bias recovery and the duty drifted by 0.012.
+     - medium
+     - The carrier source starts mid-edge at its own mean, and figures are
+       printed only when two consecutive 20-cycle windows agree (0.05 dB,
+       0.005 of duty, 20 mV).
+     - pa bench; measurement test with windows that disagree
+   * - 8
+     - A 1.5 us start-up run and an extracted core could push CI past
+       30 minutes.
+     - medium
+     - The start-up run is 1.1 us, and each bench's CPU time is recorded.
+     - CPU time table in the README, taken at tt on the schematic
