@@ -22,7 +22,7 @@ cwire_squared_b squared_b vss 5f
 * the ramp is pulled straight down while squared is low and rises through the poly resistor
 * once squared rises, so every pulse, the first after an idle period too, starts from the same level
 xramp_p ramp_head squared_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xramp_r ramp_head ramp vss sky130_fd_pr__res_high_po w=0.35 l=1.0
+xramp_r ramp_head ramp vss sky130_fd_pr__res_high_po w=0.35 l=0.7
 xramp_n ramp squared_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xramp_c ramp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xlate_n late ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

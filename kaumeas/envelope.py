@@ -72,3 +72,42 @@ def settle_ns(times, dbm_values, t_enable, floor_dbm=8.0, flat_db=0.1, flat_wind
     else:
         last_exit = times[np.flatnonzero(after)[0]]
     return float((last_exit - t_enable) * 1e9)
+
+
+def crossings(t, v, level, start, stop, rising):
+    """Interpolated times at which v crosses level upwards (or downwards) in [start, stop]."""
+    t, v = _check_trace(t, v)
+    if not math.isfinite(level):
+        raise MeasureError(f"level {level!r} is not finite")
+    _check_span(t, start, stop)
+    times, values = _segments(t, v, start, stop)
+    below = values < level if rising else values > level
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    left, right = values[index], values[index + 1]
+    return times[index] + (level - left) / (right - left) * (times[index + 1] - times[index])
+
+
+def pulse_widths(t, v, level, start, stop):
+    """Widths of the excursions above level that start and end inside [start, stop]."""
+    ups = crossings(t, v, level, start, stop, rising=True)
+    downs = crossings(t, v, level, start, stop, rising=False)
+    widths = []
+    for up in ups:
+        later = downs[downs > up]
+        if later.size:
+            widths.append(float(later[0] - up))
+    return widths
+
+
+def edge_time(t, v, low, high, start, stop, rising):
+    """Time from low to high (rising) or high to low (falling) on the first full edge in the window."""
+    if not high > low:
+        raise MeasureError(f"edge levels {low!r} and {high!r} are not in order")
+    first, second = (low, high) if rising else (high, low)
+    begins = crossings(t, v, first, start, stop, rising)
+    ends = crossings(t, v, second, start, stop, rising)
+    for begin in begins:
+        later = ends[ends > begin]
+        if later.size:
+            return float(later[0] - begin)
+    raise MeasureError(f"no full {'rising' if rising else 'falling'} edge in the window")
