@@ -54,7 +54,7 @@ xstage4_p stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29
 cwire_stage4 stage4 vss 40f
 
 * last stage, a wide pfet so the short pulse reaches the rail at ss_cold
-xfinal_n gate stage4 vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=254.0 ps=264.6
+xfinal_n gate stage4 vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56 ad=40.6 as=42.05 pd=296.24 ps=306.82
 xfinal_p gate stage4 vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=144 ad=104.4 as=105.85 pd=761.6 ps=772.2
 cwire_gate gate vss 80f
 

@@ -33,7 +33,8 @@ of the plan added cases 9 and 10.
      - high
      - The pulse width comes from a poly resistor and MIM capacitor. The
        network is tuned for a duty of 0.3, and the peak stays within 2.56 to
-       2.68 vdd from 0.2 to 0.4.
+       2.68 vdd from 0.2 to 0.4. The drawn driver still spreads from 0.21
+       (ff_cold) to 0.42 (ss_hot), which is kept as a design failure.
      - pa and driver benches print the duty at the switch threshold at every
        corner; the corner crossings are run once outside CI
    * - 3
@@ -88,3 +89,26 @@ of the plan added cases 9 and 10.
      - medium
      - The start-up run is 1.1 us, and each bench's CPU time is recorded.
      - CPU time table in the README, taken at tt on the schematic
+   * - 9
+     - With the carrier stopped, the input stage rests at its own trip point.
+       Mismatch of 20 mV in each direction could leave both inputs of the
+       pulse former's AND reading high, so the switch stays on and the next
+       release rings the drain.
+     - high
+     - A Schmitt trigger with 0.36 V of hysteresis, centred on the input
+       stage's rest at every corner, restores the level ahead of the pulse
+       former. The keyed bench holds each carrier stop for 150 ns, past the
+       bias recovery.
+     - keyed bench, project row gate_stopped with ten mismatch samples; driver
+       bench, project row driver_static (input held high, low and at its trip
+       point)
+   * - 10
+     - After a carrier stop the first pulse charges the feed coil from rest,
+       and the delay node starts further from its threshold, so the first
+       release could take the drain to 4.7 to 5.1 V at 1.65 V.
+     - high
+     - The delay node is pulled to its rail in every low half-cycle, so the
+       first pulse after an idle period is no wider than the settled ones. The
+       keyed bench restarts the carrier from a settled bias with EN high.
+     - keyed bench, row peak_edges at 1.65 V at every corner; the driver bench
+       prints the first and the settled pulse widths

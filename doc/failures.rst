@@ -26,3 +26,62 @@ whose operating point sits at -0.4 V. The coupling capacitor then charged to
 the wrong level, and the bias took longer to recover than the run lasted.
 Every bench now starts the carrier mid-edge at its own mean (a negative delay
 of half an edge).
+
+Skewed inverter as the level restorer
+-------------------------------------
+
+The first driver read the input stage's resting level with an inverter whose
+pfet was a fifth of its nfet. Its trip point moved only 50 mV below the input
+stage's rest at tt and 15 mV at ss_cold (a DC sweep at each corner), far less
+than the 150 mV intended, because both devices sit near threshold there.
+The restorer is now a Schmitt trigger whose thresholds (0.56 and 0.92 V at
+tt, 0.48 and 0.85 V at ss_cold) straddle the rest at every corner.
+
+Delay node not reset
+--------------------
+
+With a 2 um reset device the pulse former's delay node reached only 0.97 V in
+the carrier's low half-cycle, so each pulse started from a different level and
+the duty crept from 0.24 to 0.28 over 50 ns as the input bias settled (pa at
+tt, schematic). The reset device is now 16 um on the charging side and 8 um
+on the reset side, and the first pulse after a 50 ns stop is within 8 ps of
+the settled ones at every corner (driver bench).
+
+Gate held high at ss_cold
+-------------------------
+
+A three-stage taper of about six, with the delay set mostly by the reset
+device, left the gate at vdd at ss_cold: the delay grew past the carrier's
+high time, the pulse former's low gaps narrowed to a few hundred picoseconds,
+and the last two stages could not pass them (probe of the pa run at ss_cold,
+schematic). The switch then conducted continuously. The delay is now set by
+the poly resistor with wide series devices, the taper is five stages of about
+three, and the last pfet is 720 um so that the short pulse reaches the rail at
+ss_cold.
+
+Duty outside 0.22 to 0.38
+-------------------------
+
+The driver bench reads a duty at the switch threshold of 0.31 at tt, 0.34 at
+ss_cold, 0.42 at ss_hot and 0.21 at ff_cold. The pulse still carries the gate
+delays of the reset device, the late inverter and the taper, which spread
+1.9 times from ff_cold to ss_hot, while the poly resistor and MIM capacitor
+part is short. Every row of the specification is met at these duties on the
+schematic (sign-off run), so the window is a missed plan budget. A longer RC
+part with a shorter gate part is the fix to try.
+
+Driver power
+------------
+
+The driver takes 14.7 mW at tt against a budget of 12 mW (driver bench,
+schematic), because the last pfet was doubled to reach the rail at ss_cold.
+Total supply power stays at 36 mW against the specification's 50 mW.
+
+A loop variable inside a device name
+------------------------------------
+
+The aged bench first named the switch devices as
+@m.xdut.xswitch.$device.msky130_fd_pr__nfet_g5v0d10v5, which ngspice reads as
+one variable called device.msky130_fd_pr__nfet_g5v0d10v5, so the run stopped.
+The name is now written with {$device}. Each device's mulu0 is read back
+after the alter, and loss_db is withheld when any device missed the cut.
