@@ -85,3 +85,16 @@ The aged bench first named the switch devices as
 one variable called device.msky130_fd_pr__nfet_g5v0d10v5, so the run stopped.
 The name is now written with {$device}. Each device's mulu0 is read back
 after the alter, and loss_db is withheld when any device missed the cut.
+
+Switch saturation current at the slow corners
+---------------------------------------------
+
+The plan sizes the switch so that its saturation current at a 1.35 V gate is
+at least 1.5 times the peak switch current at both slow corners. The 2.4 mm
+switch gives 83.7 mA at ss_hot and 87.9 mA at ss_cold (switch bench), against
+peaks of 71.8 and 68.9 mA (pa bench), so the margin is 1.2. The peak is higher
+than the 50 mA assumed when the width was chosen, because the network
+settled at 88 ohm with q near 1.1. Output power and drain efficiency still
+meet their rows at both slow corners (9.1 dBm and 52% at worst, sign-off run,
+schematic). The row switch_isat is kept unmet on the pending list. A 3 mm
+switch would need the shunt MIM cut by about 0.3 pF and a driver for 5 pF.
