@@ -21,12 +21,10 @@ rsource_0p3 source_0p3 rfin_0p3 50
 xinput_0p8 rfin_0p8 out_0p8 on onb vdd 0 kau_input
 xinput_0p3 rfin_0p3 out_0p3 on onb vdd_small 0 kau_input
 
-* stand-ins for the driver's first stage, on a supply of their own so power_mw is the input stage alone
+* the driver as load, on a supply of its own so power_mw is the input stage alone
 * the 5 fF wire estimate on out is in the cell
-xloadp_0p8 next_0p8 out_0p8 vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadn_0p8 next_0p8 out_0p8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadp_0p3 next_0p3 out_0p3 vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadn_0p3 next_0p3 out_0p3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_0p8 out_0p8 gate_0p8 on vload 0 kau_driver
+xload_0p3 out_0p3 gate_0p3 on vload 0 kau_driver
 
 .control
 set num_threads=1

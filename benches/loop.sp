@@ -13,16 +13,14 @@ vinject break out dc 0 ac 1
 iinject 0 break dc 0 ac 0
 xfeedback break in 0 kau_input_feedback
 
-* stand-in for the driver's first stage
-xloadp next out vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadn next out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the driver as load, on a supply of its own
+xload out gate on vload 0 kau_driver
 
 * the whole cell, closed, to show that the break keeps its operating point
 vcarrier_closed source_closed 0 0
 rsource_closed source_closed rfin_closed 50
 xclosed rfin_closed out_closed on 0 vdd 0 kau_input
-xloadp_closed next_closed out_closed vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadn_closed next_closed out_closed 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_closed out_closed gate_closed on vload 0 kau_driver
 
 .control
 set num_threads=1

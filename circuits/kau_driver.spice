@@ -2,6 +2,8 @@
 
 .subckt kau_driver in gate on vdd vss
 
+* every cwire capacitor is an estimated wire load
+
 * schmitt trigger, 0.36 V of hysteresis centred on the input stage's rest
 * with the carrier stopped the input stage sits at its own trip point (0.61 to 0.78 V over the
 * corners), inside the band, so this stage holds a rail and the pulse former sees no edge

@@ -4,7 +4,7 @@
 
 * switch, 2.4 mm in 48 fingers of 50 um
 * width set by saturation current at vgs = 1.35 V at ss_hot (33 uA/um at vds = 1 V)
-* against about 50 mA peak switch current, with 1.5x margin
+* it gives 84 mA there against a 72 mA peak, short of the 1.5x margin aimed for
 * eight groups of six fingers, so that mismatch is drawn per group as it is in the layout
 * diffusion per group: three shared drain strips, two inner and two edge source strips (estimated)
 xm1 drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=6 ad=93 as=110 pd=3.72 ps=104.4

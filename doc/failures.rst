@@ -8,7 +8,7 @@ Input stage below 0.5 Vpp at ss_cold
 ------------------------------------
 
 At ss_cold (1.35 V, -40 C) the input stage does not square a 0.3 Vpp carrier.
-Its output swings only from 0.46 V to 0.71 V (input bench, ss_cold, schematic).
+Its output swings only from 0.47 V to 0.70 V (input bench, ss_cold, schematic).
 At 1.35 V and -40 C the pfet_01v8 carries about 0.2 uA/um at the trip point, so
 both devices sit below threshold and the gain at 900 MHz collapses. Wider
 devices stop helping at the drawn size. About 0.5 Vpp is needed at this
