@@ -3,7 +3,7 @@ CONFIG := signoff/kauswitchamp.toml
 CORNER ?= tt
 BENCHES := pa aged keyed startup loop network switch driver input enable
 
-.PHONY: deps check signoff $(BENCHES)
+.PHONY: deps check signoff crossings $(BENCHES)
 
 deps: build/.deps
 
@@ -19,3 +19,12 @@ $(BENCHES): deps
 
 signoff: deps
 	signoff run $(CONFIG)
+
+# once-off runs at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_high ff_hot_low ss_hot_rc_low ff_cold_rc_high
+crossings: deps
+	for bench in pa keyed startup loop network switch driver input enable; do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner | head -n 1; \
+	  done; \
+	done
