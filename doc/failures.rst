@@ -96,5 +96,14 @@ peaks of 71.8 and 68.9 mA (pa bench), so the margin is 1.2. The peak is higher
 than the 50 mA assumed when the width was chosen, because the network
 settled at 88 ohm with q near 1.1. Output power and drain efficiency still
 meet their rows at both slow corners (9.1 dBm and 52% at worst, sign-off run,
-schematic). The row switch_isat is kept unmet on the pending list. A 3 mm
-switch would need the shunt MIM cut by about 0.3 pF and a driver for 5 pF.
+schematic). The row switch_isat is kept unmet on the pending list.
+
+A first attempt widened the switch to 3.3 mm (eleven groups), cut the shunt
+MIM to two 28.2 um squares to hold the drain capacitance at 4.9 pF, and
+widened the last two driver stages for the 5.5 pF gate. The switch then gave
+115 mA at ss_hot and 121 mA at ss_cold against peaks of 73 and 67 mA, so the
+rule was met. Output power did not rise (9.06 dBm at ss_cold against 9.13),
+the driver took 19.5 mW at tt, and PAE at tt fell from 34.3% to 31.7% (pa and
+driver benches at each corner, schematic, scratch copy). The 2.4 mm switch
+was kept, because the slow-corner power is set by the network and the gate
+drive rather than by the switch's saturation current.

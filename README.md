@@ -96,7 +96,9 @@ do all the set-up:
 
 `make BENCH CORNER=ss_hot` runs any bench at one corner (pa, aged, keyed,
 startup, loop, network, switch, driver, input, enable), and `make signoff`
-runs the whole sign-off. `.ci/run` installs what it uses, runs the tests and
+runs the whole sign-off. `make crossings` runs the benches once at the
+crossings of the ranges that the sign-off corners leave out (doc/crossings.rst).
+`.ci/run` installs what it uses, runs the tests and
 the whole sign-off on every configuration in signoff/, and prints the pending
 list.
 
@@ -111,8 +113,8 @@ its CPU time.
 | folder | content |
 |---|---|
 | circuits | one subcircuit a block, and the top kauswitchamp |
-| benches | ngspice decks |
+| benches | ngspice decks, the bench list shared by the configurations, and the configuration of the crossings |
 | kaumeas | the Python measurements that the benches' post scripts run |
 | tests | measurement tests; tests/cases holds small inputs the project wrote, tests/faults the planted fault |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | design review, design failures |
+| doc | design review, design failures, benches and CPU time, crossings |
