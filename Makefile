@@ -8,7 +8,7 @@ BENCHES := pa aged keyed startup loop network switch driver input enable
 deps: build/.deps
 
 build/.deps: requirements.txt
-	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
 	mkdir -p build && touch $@
 
 check: deps

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kaumeas import aged, keyed, pa, startup
+from kaumeas import aged, driver, keyed, pa, startup
 from kaumeas.bench import main
 from kaumeas.waves import MeasureError
 
@@ -202,3 +202,46 @@ def test_aged_withheld_when_the_switch_missed_the_cut(tmp_path, devices, spread)
     write_aged(tmp_path, 1.0, 0.9, 2.5, 9.0, devices, spread)
     with pytest.raises(MeasureError, match="switch devices"):
         aged.measure(tmp_path, 1.35)
+
+
+def driver_columns(width=0.35e-9, edge=50e-12, restart=True, static_high=0.0):
+    t = np.arange(0, 70e-9, 2e-12)
+    phase = t % PERIOD
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - edge - width) / edge, 0, 1)
+    pulses = 1.5 * (rise - fall)
+    running = (t < 10.3e-9) | ((t > 60.6e-9) if restart else np.zeros_like(t, dtype=bool))
+    return {
+        "time": t,
+        "v(gate)": np.where(running, pulses, 0.0),
+        "v(gate_high)": np.full_like(t, static_high),
+        "v(gate_rest)": np.zeros_like(t),
+        "i(vdriver)": np.full_like(t, -8e-3),
+    }
+
+
+def test_driver_known_pulses(tmp_path):
+    write_waves(tmp_path / "driver.txt", driver_columns())
+    write_log(tmp_path, vth_v=0.75)
+    figures = driver.measure(tmp_path, 1.5)
+    width = 0.35e-9 + 50e-12
+    assert figures["steady_pulse_ps"] == pytest.approx(width * 1e12, abs=1)
+    assert figures["first_pulse_ps"] == pytest.approx(width * 1e12, abs=1)
+    assert figures["duty"] == pytest.approx(width / PERIOD, abs=0.003)
+    assert figures["fall_ps"] == pytest.approx(30.0, abs=1)
+    assert figures["rise_ps"] == pytest.approx(30.0, abs=1)
+    assert figures["power_mw"] == pytest.approx(12.0, rel=1e-6)
+    assert figures["gate_static_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_driver_reports_a_static_gate_left_high(tmp_path):
+    write_waves(tmp_path / "driver.txt", driver_columns(static_high=0.9))
+    write_log(tmp_path, vth_v=0.75)
+    assert driver.measure(tmp_path, 1.5)["gate_static_mv"] == pytest.approx(900.0, abs=1e-6)
+
+
+def test_driver_without_a_restart_pulse_fails(tmp_path):
+    write_waves(tmp_path / "driver.txt", driver_columns(restart=False))
+    write_log(tmp_path, vth_v=0.75)
+    with pytest.raises(MeasureError, match="after the restart"):
+        driver.measure(tmp_path, 1.5)
