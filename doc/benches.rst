@@ -56,4 +56,4 @@ agreement fails.
 
 The CPU times are ngspice user time for one run of each deck at tt (aged at
 ss_hot) on the schematic, each deck rerun once from the sign-off run's own
-folder. The whole CI took 297 s on eight cores.
+folder. The whole CI took 268 s on eight cores.
