@@ -22,6 +22,9 @@ xsat sat_drain sat_drain 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=6 ad=93
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set measured = ( v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.gate) i(vdd) i(vpa)
++ @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
++ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i] )
 
 * fresh copy
 dc vvthg 0.2 1.6 0.002
@@ -32,13 +35,9 @@ let sat = -i(vsat)
 set sat_fresh = $&sat
 
 * fresh amplifier
-save rfout rfin carrier xdut.drain xdut.gate i(vdd) i(vpa)
-+ @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
-+ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i]
+save $measured
 tran 2p 111.2n 60n 2p
-wrdata fresh.txt v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.gate) i(vdd) i(vpa)
-+ @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
-+ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i]
+wrdata fresh.txt $measured
 
 * threshold through the kit's hook, its slope found from one trial step
 alterparam sw_vth0_sky130_fd_pr__nfet_g5v0d10v5_mc = 0.01
@@ -86,13 +85,9 @@ foreach device xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8
 end
 set devices = $&devices
 set spread = $&spread
-save rfout rfin carrier xdut.drain xdut.gate i(vdd) i(vpa)
-+ @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
-+ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i]
+save $measured
 tran 2p 111.2n 60n 2p
-wrdata aged.txt v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.gate) i(vdd) i(vpa)
-+ @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
-+ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i]
+wrdata aged.txt $measured
 
 echo "vth_fresh_v = $vth_fresh"
 echo "vth_rise_pct = $vth_rise"

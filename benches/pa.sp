@@ -30,14 +30,13 @@ else
   echo "threshold search failed"
 end
 
-save rfout rfin carrier xdut.drain xdut.gate i(vdd) i(vpa)
-+ @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
-+ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i]
-tran 2p 111.2n 60n 2p
 set wr_singlescale
 set wr_vecnames
-wrdata pa.txt v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.gate) i(vdd) i(vpa)
+set measured = ( v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.gate) i(vdd) i(vpa)
 + @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
-+ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i]
++ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i] )
+save $measured
+tran 2p 111.2n 60n 2p
+wrdata pa.txt $measured
 .endc
 .end
