@@ -3,7 +3,7 @@ CONFIG := signoff/kauswitchamp.toml
 CORNER ?= tt
 BENCHES := pa aged keyed startup loop network switch driver input enable
 
-.PHONY: deps check signoff crossings $(BENCHES)
+.PHONY: deps check signoff crossings layout merged picture $(BENCHES)
 
 deps: build/.deps
 
@@ -11,13 +11,31 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
 	mkdir -p build && touch $@
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# magic exits 0 after a script error, so the missing cell is what fails
+layout:
+	rm -f build/layout/kau_core.mag
+	$(MAGIC) layout/kau_core.tcl < /dev/null
+	test -s build/layout/kau_core.mag
+
+# the core's extraction with its parallel fingers merged, which the sign-off simulates
+merged: layout
+	signoff extract signoff/kau_core.toml kau_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/kau_core.spice build/merged/kau_core.spice
+
+# the committed picture of the core, outside CI
+picture: merged
+	$(PYTHON_EXE) layout/picture.py build/extracted/kau_core.gds \
+	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/kau_core_layout.png
+
 check: deps
 	$(PYTHON) -m pytest -q tests
 
-$(BENCHES): deps
+$(BENCHES): deps merged
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: deps
+signoff: deps merged
 	signoff run $(CONFIG)
 
 # once-off runs at the crossings of the ranges, outside CI

@@ -14,15 +14,15 @@ ren en_source en 1k
 * threshold at vds = 0.1 V by 0.1 uA x W/L, saturation current at vgs = vds = vdd
 vvthd vth_drain 0 0.1
 vvthg vth_gate 0 0
-xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=6 ad=93 as=110 pd=3.72 ps=104.4
+xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=12 ad=93 as=101.5 pd=307.4 ps=358.1
 vsat sat_drain 0 {vdd}
-xsat sat_drain sat_drain 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=6 ad=93 as=110 pd=3.72 ps=104.4
+xsat sat_drain sat_drain 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=12 ad=93 as=101.5 pd=307.4 ps=358.1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set measured = ( v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.gate) i(vdd) i(vpa)
+set measured = ( v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.xcore.gate) i(vdd) i(vpa)
 + @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
 + @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i] )
 
@@ -73,13 +73,14 @@ end
 let cut = 100 * (1 - $ratio_old)
 set sat_cut = $&cut
 
-* aged amplifier, every switch device
+* aged amplifier, every thick-oxide device that the netlist holds
+* the list is written in by the command from the netlist, because extracted devices are renumbered
 * each value is read back, so a device the alter missed shows in the spread
 let devices = 0
 let spread = 0
-foreach device xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8
-  alter @m.xdut.xswitch.{$device}.msky130_fd_pr__nfet_g5v0d10v5[mulu0] = $mobility_old
-  let applied = @m.xdut.xswitch.{$device}.msky130_fd_pr__nfet_g5v0d10v5[mulu0]
+foreach device $switch_devices
+  alter @m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[mulu0] = $mobility_old
+  let applied = @m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[mulu0]
   let spread = max(spread, abs(applied - $mobility_old))
   let devices = devices + 1
 end

@@ -31,7 +31,7 @@ rrest vdd_pa drain_rest 50
 * switch threshold, one finger copy
 vthd vth_drain 0 0.1
 vthg vth_gate 0 0
-xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=1.16 ps=1.16
+xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 
 dc vthg 0.2 1.4 0.005
-meas dc vth_v when i(vthd)=-10u
+meas dc vth_v when i(vthd)=-5u
 echo "vth_v = $&vth_v"
 
 save gate gate_high gate_rest squared i(vdriver)

@@ -8,30 +8,28 @@ vnext vnext 0 {vdd}
 * en stays high for 280 ns because the input stage's settling bias couples into on for about 200 ns
 ven source 0 pwl(0 0 20n 0 21n {vdd} 300n {vdd} 301n 0)
 rsource source en 1k
-xenable en on onb gate vdd 0 kau_enable
+xenable en on gate vdd 0 kau_enable
 
 * switch gate, with the driver's last stage left high as 2 kohm to vdd
 rpull vpull gate 2k
 cgate gate 0 3.5p
 
-* next stages: the input stage's gating inputs, 30 fF for the driver's, 20 fF allowance on onb
+* next stages: the input stage's footer and park, 30 fF for the driver's
 * the input stage has a supply of its own, so power_uw is this cell alone
-xinput rfin_idle out_idle on onb vnext 0 kau_input
+xinput rfin_idle out_idle on vnext 0 kau_input
 rsource_idle rfin_idle 0 50
 con_driver on 0 30f
-conb onb 0 20f
 
 * a second copy with en open
-xenable_open en_open on_open onb_open gate_open vdd_open 0 kau_enable
+xenable_open en_open on_open gate_open vdd_open 0 kau_enable
 vdd_open vdd_open 0 {vdd}
 rpull_open vpull gate_open 2k
 cgate_open gate_open 0 3.5p
 con_open on_open 0 30f
-conb_open onb_open 0 20f
 
 .control
 set num_threads=1
-save en on onb gate on_open vdd i(vdd) i(ven)
+save en on xenable.onb gate on_open vdd i(vdd) i(ven)
 tran 10p 330n 0 50p
 
 let supply = v(vdd)[0]
@@ -50,9 +48,9 @@ let on_open_level = -1
 meas tran gate_first find v(gate) at=18n > /dev/null
 meas tran gate_last find v(gate) at=328n > /dev/null
 meas tran on_parked find v(on) at=18n > /dev/null
-meas tran onb_parked find v(onb) at=18n > /dev/null
+meas tran onb_parked find v(xenable.onb) at=18n > /dev/null
 meas tran on_active find v(on) at=298n > /dev/null
-meas tran onb_active find v(onb) at=298n > /dev/null
+meas tran onb_active find v(xenable.onb) at=298n > /dev/null
 meas tran gate_active find v(gate) at=298n > /dev/null
 meas tran on_open_level find v(on_open) at=328n > /dev/null
 if gate_first < -0.5 or gate_last < -0.5 or on_parked < -0.5 or onb_parked < -0.5

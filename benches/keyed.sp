@@ -26,9 +26,9 @@ rsource carrier rfin 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save rfout xdut.drain xdut.gate i(vdd) i(vpa)
+save rfout xdut.drain xdut.xcore.gate i(vdd) i(vpa)
 tran 4p 580n 0 4p
 linearize
-wrdata keyed.txt v(rfout) v(xdut.drain) v(xdut.gate) i(vdd) i(vpa)
+wrdata keyed.txt v(rfout) v(xdut.drain) v(xdut.xcore.gate) i(vdd) i(vpa)
 .endc
 .end

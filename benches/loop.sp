@@ -19,7 +19,7 @@ xload out gate on vload 0 kau_driver
 * the whole cell, closed, to show that the break keeps its operating point
 vcarrier_closed source_closed 0 0
 rsource_closed source_closed rfin_closed 50
-xclosed rfin_closed out_closed on 0 vdd 0 kau_input
+xclosed rfin_closed out_closed on vdd 0 kau_input
 xload_closed out_closed gate_closed on vload 0 kau_driver
 
 .control

@@ -17,13 +17,13 @@ ren en_source en 1k
 * switch threshold, one finger copy
 vthd vth_drain 0 0.1
 vthg vth_gate 0 0
-xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=1.16 ps=1.16
+xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 .control
 set num_threads=1
 
 dc vthg 0.2 1.4 0.005
-meas dc vth_v when i(vthd)=-10u
+meas dc vth_v when i(vthd)=-5u
 if vth_v > 0
   echo "vth_v = $&vth_v"
 else
@@ -32,7 +32,7 @@ end
 
 set wr_singlescale
 set wr_vecnames
-set measured = ( v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.gate) i(vdd) i(vpa)
+set measured = ( v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.xcore.gate) i(vdd) i(vpa)
 + @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
 + @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i] )
 save $measured

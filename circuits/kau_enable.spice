@@ -1,6 +1,6 @@
 * kau_enable: en buffer and switch gate clamp
 
-.subckt kau_enable en on onb gate vdd vss
+.subckt kau_enable en on gate vdd vss
 
 * pull-down, four long devices in series
 * about 1 uA from a high en (2 uA at ff_cold), and an open en reads low
@@ -24,9 +24,5 @@ xmn3 onb on vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 
 * clamp, 40 um: about 40 ohm at ss_hot, so 25 mV on a gate pulled up by 2 kohm
 xmclamp gate onb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-
-* wiring, estimated
-cwire_on on vss 15f
-cwire_onb onb vss 5f
 
 .ends kau_enable

@@ -1,16 +1,17 @@
 * kau_input: ac-coupled self-biased inverter
 
 * the feedback resistor is a subcircuit of its own so that the loop bench can break the loop there
-* onb is not used: the footer and the park device both run from on
-.subckt kau_input rfin out on onb vdd vss
+.subckt kau_input rfin out on vdd vss
 xamplifier rfin out in on vdd vss kau_input_amplifier
 xfeedback out in vss kau_input_feedback
 .ends kau_input
 
 .subckt kau_input_amplifier rfin out in on vdd vss
 
-* coupling, 2.45 pF: ten times the inverter's input, so the gate keeps about 90% of the carrier
-xcc rfin in sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* coupling, 2.5 pF: ten times the inverter's input, so the gate keeps about 90% of the carrier
+* two units, because the kit's MIM generator stops at 30 um
+xcc1 rfin in sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcc2 rfin in sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * inverter, 48/96 um in 3 um fingers
 * the pfet sets the high level at ss_cold, and more width stops helping at about this size
@@ -25,9 +26,6 @@ xmfoot tail on vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 
 * high rather than low, so that no rising edge reaches the driver when on rises
 xmpark out on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wiring, estimated
-cwire_in in vss 5f
-cwire_out out vss 5f
 
 .ends kau_input_amplifier
 

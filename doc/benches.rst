@@ -6,54 +6,90 @@ impedance and loaded by its next stage. The Python post script of each
 transient bench prints no figure when a window, a measure or the window
 agreement fails.
 
+The benches that drive the whole amplifier (pa, aged, keyed, startup) run on
+the drawn core in the sign-off: the netlist extracted from build/layout by
+Magic, with the parallel fingers of each device merged by
+layout/merge_fingers.py and every extracted capacitor kept (`make merged`),
+plus the load network as schematic. Rows on the switch gate read the inner net
+xdut.xcore.gate in the pa and keyed runs. The block benches (switch, driver,
+input, enable, loop, network) are design benches on the block schematics,
+because the flat extracted core has no block boundaries to drive. Their rows
+(network_h2, input_low, input_high, switch_isat, stability) are therefore
+judged on the schematic.
+
+The aged bench is a command (kaumeas/aged.py). It reads the netlist that the
+sign-off gives it, finds every nfet_g5v0d10v5 below the amplifier by its
+model, whatever its name, and writes the list into its deck, where each device
+gets the calibrated mobility cut. No figure is printed unless the devices
+found add up to the switch's 2400 um within 0.5%.
+
 .. list-table::
    :header-rows: 1
 
    * - bench
      - deck
+     - netlist
      - what it shows
-     - ngspice CPU at tt
+     - ngspice CPU a run
    * - pa
      - benches/pa.sp
-     - power, efficiency, PAE, peak, second harmonic, supply, duty and losses over two 20-cycle windows that must agree
-     - 19 s
+     - extracted core
+     - power, efficiency, PAE, peak, second harmonic, supply, duty, drain voltage at turn-on, gate edges and losses over two 20-cycle windows that must agree
+     - 34 s (tt, earlier driver)
    * - aged
-     - benches/aged.sp
+     - kaumeas/aged.py with benches/aged.sp
+     - extracted core
      - fresh and aged power at ss_hot, with the copy's threshold rise and current cut
-     - 36 s (ss_hot)
+     - 68 s (ss_hot, schematic)
    * - keyed
      - benches/keyed.sp
-     - parked output, peak through EN edges, carrier stops and restarts and a supply ramp, idle current, gate with the carrier stopped
-     - 42 s
+     - extracted core
+     - parked output and gate, peak through EN edges, carrier stops and restarts and a supply ramp, idle current, gate with the carrier stopped
+     - 70 s (ss_cold, earlier driver)
    * - startup
      - benches/startup.sp
+     - extracted core
      - settling after EN rises with the carrier on, over 1.1 us
-     - 61 s
+     - not timed
    * - loop
      - benches/loop.sp
+     - block schematic
      - input stage phase margin, loop broken at the feedback resistor
      - 0.3 s
    * - network
      - benches/network.sp
+     - block schematic
      - drain load and second-harmonic rejection of the load network
      - 0.2 s
    * - switch
      - benches/switch.sp
+     - block schematic
      - on-resistance, saturation current, drain and gate capacitance
      - 0.3 s
    * - driver
      - benches/driver.sp
+     - block schematic
      - duty, gate edges, driver power, first and settled pulse, gate with static inputs
      - 24 s
    * - input
      - benches/input.sp
+     - block schematic
      - resting level, output levels and duty at 0.8 and 0.3 Vpp, power
      - 1.5 s
    * - enable
      - benches/enable.sp
+     - block schematic
      - parked gate, on and onb levels, delays, static power
      - 2 s
 
-The CPU times are ngspice user time for one run of each deck at tt (aged at
-ss_hot) on the schematic, each deck rerun once from the sign-off run's own
-folder. The whole CI took 268 s on eight cores.
+The CPU times of pa and keyed are the user time of one run on the merged
+extraction of the core, taken with `signoff sim` at the corner given. The
+merged netlist has 53 devices against the 508 of Magic's extraction. A pa run
+at ss_cold on the schematic core with the switch's extraction took 76 s
+unmerged and 32 s merged, with output power within 0.01 dB, which is why the
+sign-off simulates the merged netlist. The times of the block benches are
+from the schematic at tt.
+They were taken before the driver gained its servo, whose drawn row is twice
+as long, and the start-up bench was not timed on the extracted core. The
+whole sign-off run of the amplifier's configuration took 961 s of wall time
+on eight cores for its rows, while the core's own configuration ran beside it.

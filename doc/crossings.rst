@@ -1,12 +1,16 @@
 Crossings
 =========
 
-Before the corners were closed, each block's bench and the whole-circuit
-benches were run once at the crossings of the specification's ranges that
-the sign-off corners leave out, with `make crossings` (configuration
-benches/crossings.toml). These runs are on the schematic and are not part of
-CI. Every block worked at every crossing and every figure below met the
-limit of its row, so none was added as a row.
+Each block's bench and the whole-circuit benches were run once at the
+crossings of the specification's ranges that the sign-off corners leave out,
+with `make crossings` (configuration benches/crossings.toml), after the
+driver gained its duty servo. These runs are on the schematic core, without
+the wiring that extraction adds, and are not part of CI. Every figure of a
+whole-circuit bench met the limit of its row, so none was added as a row. The
+driver bench gave no figure at ss_hot_rc_low, because its settled window
+falls inside the servo's start-up there (about 20 ns), so it found one pulse
+where it needs five. The switch's saturation current misses the project's
+105 mA rule at three crossings, as it does at the slow corners.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -46,49 +50,49 @@ limit of its row, so none was added as a row.
      - ss_hot_rc_low
      - ff_cold_rc_high
    * - pa pout_dbm
-     - 11.96
-     - 9.26
-     - 9.02
-     - 11.95
+     - 12.19
+     - 10.36
+     - 9.62
+     - 12.77
    * - pa drain_eff_pct
-     - 58.9
-     - 50.5
-     - 49.5
-     - 59.5
+     - 54.8
+     - 49.1
+     - 46.4
+     - 57.0
    * - pa vpeak_v
-     - 3.84
-     - 3.08
-     - 3.00
-     - 3.88
+     - 4.18
+     - 3.52
+     - 3.31
+     - 4.38
    * - pa h2_dbc
-     - -46.7
-     - -37.9
-     - -38.9
-     - -45.6
+     - -42.1
+     - -36.1
+     - -36.4
+     - -42.1
    * - pa duty
-     - 0.333
-     - 0.304
-     - 0.339
-     - 0.287
+     - 0.275
+     - 0.348
+     - 0.359
+     - 0.279
    * - keyed vpeak_v
-     - 4.14
-     - 3.23
-     - 3.08
-     - 4.03
+     - 4.18
+     - 3.52
+     - 3.31
+     - 4.38
    * - keyed off_dbm
-     - -166
-     - -153
-     - -153
-     - -169
+     - -137
+     - -155
+     - -155
+     - -134
    * - startup settle_ns
-     - 37.8
-     - 15.6
-     - 21.1
-     - 33.3
+     - 50.0
+     - 25.6
+     - 28.9
+     - 41.1
    * - loop pm_deg
-     - 92.3
-     - 97.1
-     - 92.6
+     - 92.5
+     - 97.2
+     - 92.8
      - 97.0
    * - network h2_rejection_db
      - 33.6
@@ -96,19 +100,19 @@ limit of its row, so none was added as a row.
      - 29.5
      - 33.6
    * - switch isat_135_ma
-     - 91.3
-     - 113
-     - 83.7
-     - 136
+     - 91.2
+     - 113.5
+     - 83.6
+     - 135.6
    * - driver fall_ps
-     - 48.4
-     - 74.8
-     - 78.8
-     - 40.6
+     - 45.5
+     - 71.6
+     - no figure
+     - 36.6
    * - driver gate_static_mv
      - 0.0000001
-     - 0.15
-     - 0.004
+     - 0.13
+     - no figure
      - 0.00001
    * - input low_0p8_v / high_0p8_v
      - 0.003 / 1.645
@@ -121,8 +125,7 @@ limit of its row, so none was added as a row.
      - 24.8
      - 11.8
 
-Mismatch at ff_cold was run with ten fixed-seed samples of the pa and keyed
-benches (`signoff sim signoff/kauswitchamp.toml pa --corner ff_cold --samples
-10`, and the same for keyed). The pa peak at 1.65 V lay between 3.80 and
-3.89 V with a duty from 0.208 to 0.225, and the keyed peak between 3.92 and
-4.02 V, against the 4.5 V limit.
+Mismatch at ff_cold was not run again for the servo driver. It was run
+before, with ten fixed-seed samples of the pa and keyed benches on the earlier
+driver, and gave a pa peak at 1.65 V from 3.80 to 3.89 V and a keyed peak from
+3.92 to 4.02 V against the 4.5 V limit.

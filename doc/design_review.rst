@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each finding below is a case that failed on paper,
-with the change made for it and the bench that now covers it. A second reading
-of the plan added cases 9 and 10.
+with the change made for it and the bench that now covers it. Cases 1 to 8
+come from that first round. Cases A and B were added by a second reading of
+the plan during the transistor design. Cases 9 to 16 come from the second
+round, which read the transistor netlists, the pa waveforms at the four
+corners and the plan's sections on the drawn core and the model.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +92,7 @@ of the plan added cases 9 and 10.
      - medium
      - The start-up run is 1.1 us, and each bench's CPU time is recorded.
      - CPU time table in the README, taken at tt on the schematic
-   * - 9
+   * - A
      - With the carrier stopped, the input stage rests at its own trip point.
        Mismatch of 20 mV in each direction could leave both inputs of the
        pulse former's AND reading high, so the switch stays on and the next
@@ -99,10 +102,9 @@ of the plan added cases 9 and 10.
        stage's rest at every corner, restores the level ahead of the pulse
        former. The keyed bench holds each carrier stop for 150 ns, past the
        bias recovery.
-     - keyed bench, project row gate_stopped with ten mismatch samples; driver
-       bench, project row driver_static (input held high, low and at its trip
-       point)
-   * - 10
+     - keyed bench, project rows gate_stopped (ten mismatch samples at tt)
+       and driver_static (every corner) on the gate of the extracted core
+   * - B
      - After a carrier stop the first pulse charges the feed coil from rest,
        and the delay node starts further from its threshold, so the first
        release could take the drain to 4.7 to 5.1 V at 1.65 V.
@@ -112,3 +114,60 @@ of the plan added cases 9 and 10.
        keyed bench restarts the carrier from a settled bias with EN high.
      - keyed bench, row peak_edges at 1.65 V at every corner; the driver bench
        prints the first and the settled pulse widths
+   * - 9
+     - The peak row carries mismatch samples, which run at tt alone, so the
+       steady peak at 1.65 V was never simulated at the other corners.
+     - high
+     - A second row, peak_corners, holds pa's peak at 1.65 V at every corner.
+     - row peak_corners in the sign-off run
+   * - 10
+     - The duty spread from 0.21 at ff_cold to 0.42 at ss_hot, so the switch
+       turned on at 1.3 V after a rebound at ff_cold and late near 1 V at
+       ss_hot.
+     - medium
+     - The pulse width is set mostly by the poly resistor and MIM delay, and
+       pa prints the drain voltage at turn-on (drain_on_v) beside the duty.
+     - pa's duty and drain_on_v at every corner; measurement tests of both
+   * - 11
+     - 50 um switch fingers have about 50 ps of poly delay at their middles,
+       which no simulation shows because the kit has no gate resistance.
+     - medium
+     - 96 fingers of 25 um in eight groups of twelve, contacted at both ends.
+     - the gate-resistance calculation in the layout notes; gate fall read
+       from the extracted pa run (rows gate_fall_tt and gate_fall_slow)
+   * - 12
+     - The aged bench altered the switch by instance name, which the flat,
+       renumbered extraction does not keep.
+     - high
+     - The aged bench is a command that reads the netlist it is given, alters
+       every nfet_g5v0d10v5 it finds, and withholds loss_db unless they add
+       up to the switch's 2400 um.
+     - aged at ss_hot on the extracted core; tests with a netlist that misses
+       or adds one finger
+   * - 13
+     - A model built on the tuned finite-feed solution describes a different
+       network at each duty.
+     - high
+     - The model solves the built network at the measured duty.
+     - the model and its tests (not built yet, listed in signoff/pending)
+   * - 14
+     - With the core flat, no block bench reaches its drawn block.
+     - medium
+     - Rows on the switch gate read the inner net in the extracted pa and
+       keyed runs. The block benches stay design benches on the block
+       schematics.
+     - the netlist column of the results table in the README
+   * - 15
+     - The extracted core has several times the schematic's devices, so CI
+       could pass 30 minutes.
+     - medium
+     - The sign-off runs on the project's own netlist with the parallel
+       fingers of the extraction merged and every capacitor kept.
+     - CPU time of each bench in doc/benches.rst and the CI log;
+       tests of the finger merge
+   * - 16
+     - The 35 um coupling capacitor is larger than the kit's MIM generator
+       allows, and the input stage's onb port connected to nothing.
+     - low
+     - Two 25 um units, and the port is removed.
+     - LVS of the core in signoff/kau_core.toml

@@ -107,3 +107,146 @@ the driver took 19.5 mW at tt, and PAE at tt fell from 34.3% to 31.7% (pa and
 driver benches at each corner, schematic, scratch copy). The 2.4 mm switch
 was kept, because the slow-corner power is set by the network and the gate
 drive rather than by the switch's saturation current.
+
+Layout: a label with no position
+--------------------------------
+
+The first switch cell had no ports, because Magic's label command took "c" as
+no valid position and made no label without an error. Labels now give the
+position as "center".
+
+Layout: cells renamed by save
+-----------------------------
+
+Magic's save with a path renames the cell to that path, so the top cell could
+not find the blocks by name and the generated devices were not written. Cells
+are now written with cellname filepath and writeall force, and the top reads
+the blocks from build/layout.
+
+Layout: a procedure that shadowed a Magic command
+-------------------------------------------------
+
+A helper procedure named snap replaced Magic's own snap command, which the
+kit's device generators call, so every device came out wrong. It is now
+called on_grid.
+
+Layout: small metal and via areas
+---------------------------------
+
+The unused gate pad of a single-finger device was under the metal1 minimum
+area, a via2 drawn on a 0.43 um bar produced no cut and left the driver's
+schmitt_n3 open (LVS), and the landing of on left a metal3 pad under the
+minimum area. The pads are widened, the via sits on a pad of its own, and the
+landing is enlarged.
+
+Layout: capacitor spacing
+-------------------------
+
+The two shunt units 0.44 um apart, and the driver's ramp capacitor near other
+metal3, failed capm.2b in the kit's KLayout deck and capm.11 in Magic. The
+shunt units are spaced 31.7 um centre to centre and the ramp capacitor moved
+into an empty stretch of the nfet row, its tap placed from its own drawn size.
+
+Layout: drain and gate wiring capacitance
+-----------------------------------------
+
+The first switch cell stacked 0.5 um strips to metal2 along every finger and
+extracted 797 fF from drain to vss. Narrower strips, each stacked only on its
+own half, brought it to 471 fF, with 149 fF from drain to gate and about
+650 fF on the gate in the core, against the schematic's 60 fF and 80 fF
+estimates. With the shunt MIM left at two 30 um units the extracted switch
+gave 8.57 dBm at ss_cold against 9.43 dBm on the schematic (pa, ss_cold,
+schematic core with the extracted switch). The MIM units are now 27.4 um,
+which gave 9.06 dBm in the same run, and the rest of the loss is the gate's
+slower edges.
+
+Layout: straps short of the current rule
+----------------------------------------
+
+The shared gate strap between the two switch rows carries half the gate
+current (15.5 mA RMS), which metal1 and metal2 at 2.9 um could not carry
+under the derated rule, and the metal3 column east of the driver could not
+carry the driver's discharge current. The strap gained metal3, and the column
+is now 4 um of metal3 and metal4 in a 6 um lane.
+
+Switch saturation current, attempts 2 and 3
+-------------------------------------------
+
+Both attempts used the 25 um fingers and the servo driver, on the schematic
+(pa at tt and ss_cold, switch at ss_hot, scratch copies). Attempt 2 widened the
+switch to 3.2 mm (eight groups of sixteen fingers) and trimmed the shunt MIM
+units to 28.3 um for the switch's larger drain capacitance. The switch gave
+111.5 mA at ss_hot, so the rule was met, but output power fell from 11.57 to
+11.25 dBm at tt and from 9.46 to 8.98 dBm at ss_cold, and PAE at tt fell from
+35.1% to 33.3%, because the 5.3 pF gate costs driver power and slows the
+edges. Attempt 3 added a third to the driver's last two stages for that gate.
+It gave 11.33 dBm at tt and 9.29 dBm at ss_cold, with PAE at tt down to 32.5%
+and the driver taking 18.4 mW. Neither gave more output power at the slow
+corners than the 2.4 mm switch, so the drawn core keeps 2.4 mm and the row
+stays unmet at 83.6 mA (ss_hot) on the pending list.
+
+Duty, the poly resistor and MIM spread as much as the gates
+-----------------------------------------------------------
+
+Lengthening the resistor from 0.7 to 2.2 um gave duties of 0.42 at tt, 0.52
+at ss_hot, 0.46 at ss_cold and 0.29 at ff_cold (scratch decks, schematic). The
+kit's res_high_po and cap_mim_m3_1 go high together at the slow corners and
+low together at ff_cold, so their product spreads 1.80 times from ff_cold to
+ss_hot, about as much as the gate delays (1.9), against the 1.73 that the
+0.22 to 0.38 window allows. The only reference that does not spread is the
+carrier period, so the pulse former now has a duty servo. Its attempts were
+these (pa and keyed at each corner, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+     - kept
+   * - sense nfet on the gate, pfet bias, control MIM to vdd
+     - slewed far too slowly, pfet_01v8 at l 1 barely conducts at 1.35 V
+     - no
+   * - resistor bias, mirror sink behind a 12 um sense device
+     - duty 0.271 to 0.315, but 7.70 dBm and 25.3% PAE at ss_hot
+     - no
+   * - tracking nfet that follows the switch's drive
+     - duty 0.270 to 0.344, keyed peak 5.23 V at tt and 1.65 V after stops
+     - no
+   * - charging during one squared phase with one timer
+     - either ss_hot at 0.44 or ss_cold at 0.29 with ff_cold at 0.30
+     - no
+   * - continuous charging with two carrier-watch timers
+     - keyed peak 4.57 V at tt and 1.65 V from a wide pulse after a stop
+     - no
+   * - rest bleed, control MIM to vss, 4 um ramp MIM
+     - every row met, but no pulse crossed the threshold after a restart in the driver bench
+     - no
+   * - 5.5 um ramp MIM, 7 um sink, 300 um last nfet
+     - duty 0.311, 0.347, 0.338 and 0.283 at tt, ss_hot, ss_cold and ff_cold, drain at turn-on 0.60 to 0.79 V
+     - yes
+
+Against the earlier driver the turn-on voltage fell at every corner (1.30 to
+0.79 V at ff_cold), ff_cold gained 1.6 dB, and ss_hot lost 0.65 dB because
+its long duty had carried output power.
+
+Servo driver without pulses at ss_cold, extracted
+-------------------------------------------------
+
+On the extracted core the servo driver runs at tt, ss_hot and ff_cold with
+duties of 0.29, 0.33 and 0.27 (pa, extracted, merged), but at ss_cold the
+switch gate stays at 0 V for the whole pa run, so pa prints no figure there.
+On the schematic the control node already settles near 0.17 V at ss_cold, low
+in its range, and the drawn driver adds the wiring of a 213 um row to the
+pulse former's nodes. The earlier driver, drawn with a 340 um last nfet, lost
+pulses at the same corner (six turn-ons in twenty cycles) and ran at a duty
+of 0.47 at ss_hot, so it was not kept either. The cause at ss_cold is not
+found yet, and the rows that need pa, keyed or start-up at ss_cold are listed
+as unmet.
+
+Gate fall with the drawn gate wiring
+------------------------------------
+
+The drawn gate bus adds about 650 fF to the 4 pF switch gate, and the 280 um
+last nfet gave a 68.5 ps gate fall at tt on the extracted core against the
+60 ps of the row gate_fall_tt. The last nfet is now 340 um (68 fingers of
+5 um), which gave 53 ps at tt on the schematic core with the extracted switch.

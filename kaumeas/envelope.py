@@ -111,3 +111,15 @@ def edge_time(t, v, low, high, start, stop, rising):
         if later.size:
             return float(later[0] - begin)
     raise MeasureError(f"no full {'rising' if rising else 'falling'} edge in the window")
+
+
+def turn_on_voltage(t, gate, drain, threshold, f0, start, cycles):
+    """Mean drain voltage at the gate's upward threshold crossings over whole cycles."""
+    t, gate = _check_trace(t, gate)
+    _, drain = _check_trace(t, drain)
+    stop = start + _whole_count(cycles, "cycles") / f0
+    times = crossings(t, gate, threshold, start, stop, rising=True)
+    if times.size < cycles - 1 or times.size > cycles + 1:
+        raise MeasureError(f"the gate crosses {threshold:.4g} V upwards {times.size} times "
+                           f"in {cycles} cycles")
+    return float(np.mean(np.interp(times, t, drain)))

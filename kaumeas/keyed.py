@@ -5,9 +5,9 @@ import numpy as np
 from kaumeas.bench import CARRIER_HZ, PERIOD, main
 from kaumeas.select import worst
 from kaumeas.spectrum import dbm, harmonic_power
-from kaumeas.waves import mean_over, read_wrdata
+from kaumeas.waves import MeasureError, mean_over, read_wrdata
 
-COLUMNS = ["v(rfout)", "v(xdut.drain)", "v(xdut.gate)", "i(vdd)", "i(vpa)"]
+COLUMNS = ["v(rfout)", "v(xdut.drain)", "v(xdut.xcore.gate)", "i(vdd)", "i(vpa)"]
 
 # EN low with the carrier running, 20 whole periods late in the parked span
 PARKED_START = 95 * PERIOD
@@ -22,19 +22,23 @@ def measure(folder, vdd):
     t = waves["time"]
 
     parked = harmonic_power(t, waves["v(rfout)"], CARRIER_HZ, PARKED_START, PARKED_CYCLES)
+    parked_span = (t >= PARKED_START) & (t <= PARKED_START + PARKED_CYCLES * PERIOD)
+    if not np.any(parked_span):
+        raise MeasureError("the record holds no sample of the parked span")
     idle = {}
     gate = {}
     for name, (start, stop) in STOPS.items():
         current = mean_over(t, waves["i(vdd)"] + waves["i(vpa)"], start, stop)
         idle[name] = -1e3 * current
         inside = (t >= start) & (t <= stop)
-        gate[name] = 1e3 * float(np.max(waves["v(xdut.gate)"][inside]))
+        gate[name] = 1e3 * float(np.max(waves["v(xdut.xcore.gate)"][inside]))
 
     return {
         "off_dbm": dbm(parked),
         "vpeak_v": float(np.max(waves["v(xdut.drain)"])),
         "idle_ma": worst(idle, "max")[1],
         "gate_stopped_mv": worst(gate, "max")[1],
+        "gate_parked_mv": 1e3 * float(np.max(waves["v(xdut.xcore.gate)"][parked_span])),
     }
 
 

@@ -3,17 +3,17 @@ import sys
 import numpy as np
 
 from kaumeas.bench import CARRIER_HZ, LOAD_OHM, PERIOD, logged_value, main
-from kaumeas.envelope import duty, windows_agree
+from kaumeas.envelope import duty, edge_time, turn_on_voltage, windows_agree
 from kaumeas.spectrum import dbm, harmonic_power
 from kaumeas.waves import MeasureError, mean_over, read_wrdata
 
 WINDOW_CYCLES = 20
 FIRST_CYCLE = 60
-AGREEMENT = {"pout_dbm": 0.05, "duty": 0.005, "vpeak_v": 0.020}
+AGREEMENT = {"pout_dbm": 0.05, "duty": 0.005, "vpeak_v": 0.020, "drain_on_v": 0.02, "gate_fall_ps": 3.0}
 
 NETWORK = "xdut.xnetwork"
 COILS = {"feed": "rfeed", "series": "rseries", "trap": "rtrap", "match": "rmatch"}
-COLUMNS = ["v(rfout)", "v(rfin)", "v(carrier)", "v(xdut.drain)", "v(xdut.gate)", "i(vdd)",
+COLUMNS = ["v(rfout)", "v(rfin)", "v(carrier)", "v(xdut.drain)", "v(xdut.xcore.gate)", "i(vdd)",
            "i(vpa)", f"@r.{NETWORK}.rfeed[i]", f"@r.{NETWORK}.rseries[i]"] + \
           [f"@r.{NETWORK}.{name}[p]" for name in COILS.values()]
 
@@ -54,9 +54,15 @@ def _window(waves, start, vdd, threshold=None):
         "loss_switch_mw": 1e3 * switch_loss,
     }
     figures.update({f"loss_{name}_mw": 1e3 * value for name, value in losses.items()})
+    gate = waves["v(xdut.xcore.gate)"]
+    figures["gate_fall_ps"] = 1e12 * edge_time(t, gate, 0.2 * vdd, 0.8 * vdd, start, stop, False)
+    figures["gate_rise_ps"] = 1e12 * edge_time(t, gate, 0.2 * vdd, 0.8 * vdd, start, stop, True)
     if threshold is not None:
-        figures["duty"] = duty(t, waves["v(xdut.gate)"], threshold, CARRIER_HZ, start,
+        figures["duty"] = duty(t, waves["v(xdut.xcore.gate)"], threshold, CARRIER_HZ, start,
                                WINDOW_CYCLES)
+        figures["drain_on_v"] = turn_on_voltage(t, waves["v(xdut.xcore.gate)"],
+                                                waves["v(xdut.drain)"], threshold, CARRIER_HZ,
+                                                start, WINDOW_CYCLES)
     return figures
 
 

@@ -26,14 +26,16 @@ def write_log(folder, **values):
 def pa_columns(amplitude=1.0, second=0.1, points=400, vdd_ma=10.0, pa_ma=12.0):
     t = np.arange(60 * points, 101 * points + 1) * PERIOD / points
     phase = W * t
-    gate = np.where((t / PERIOD) % 1 < 0.3, 1.5, 0.0)
+    # 40 ps rise from each period's start, 60 ps fall from 0.3 of the period
+    offset = t % PERIOD
+    gate = 1.5 * np.clip(offset / 40e-12, 0, 1) * np.clip(1 - (offset - 0.3 * PERIOD) / 60e-12, 0, 1)
     return {
         "time": t,
         "v(rfout)": amplitude * np.sin(phase) + second * np.sin(2 * phase),
         "v(rfin)": 0.4 * np.sin(phase),
         "v(carrier)": 0.8 * np.sin(phase),
         "v(xdut.drain)": 2.0 - 1.5 * np.cos(phase),
-        "v(xdut.gate)": gate,
+        "v(xdut.xcore.gate)": gate,
         "i(vdd)": np.full_like(t, -vdd_ma * 1e-3),
         "i(vpa)": np.full_like(t, -pa_ma * 1e-3),
         f"{NET}.rfeed[i]": 0.012 + 0.05 * np.sin(phase),
@@ -55,7 +57,11 @@ def test_pa_known_signals(tmp_path):
     assert figures["pae_pct"] == pytest.approx(100 * (10 - 1.6) / 33, rel=1e-3)
     assert figures["supply_mw"] == pytest.approx(33.0, rel=1e-6)
     assert figures["vpeak_v"] == pytest.approx(3.5, abs=1e-3)
-    assert figures["duty"] == pytest.approx(0.3, abs=0.003)
+    assert figures["duty"] == pytest.approx(0.3 + 10e-12 / PERIOD, abs=0.002)
+    assert figures["gate_fall_ps"] == pytest.approx(36.0, abs=1.0)
+    assert figures["gate_rise_ps"] == pytest.approx(24.0, abs=1.0)
+    # the gate crosses 0.75 V 20 ps into each period, where the drain is 2 - 1.5 cos(w 20 ps)
+    assert figures["drain_on_v"] == pytest.approx(2.0 - 1.5 * np.cos(W * 20e-12), abs=0.005)
     assert figures["switch_peak_ma"] == pytest.approx(92.0, abs=0.1)
     assert figures["loss_feed_mw"] == pytest.approx(1.0, rel=1e-6)
     assert figures["loss_switch_mw"] == pytest.approx(18 - 10.0 - 4, abs=0.01)
@@ -137,12 +143,14 @@ def test_keyed_picks_worst_stop_in_either_order(tmp_path, order):
         inside = (t >= start) & (t <= stop)
         gate[inside] = level
         current[inside] = -level / 10
+    parked = (t >= keyed.PARKED_START) & (t <= keyed.PARKED_START + keyed.PARKED_CYCLES * PERIOD)
+    gate[parked] = 0.020
     drain = 1.5 + np.where(np.abs(t - 150e-9) < 1e-12, 2.7, 0.0)
     write_waves(tmp_path / "keyed.txt", {
         "time": t,
         "v(rfout)": 1e-4 * np.sin(W * t),
         "v(xdut.drain)": drain,
-        "v(xdut.gate)": gate,
+        "v(xdut.xcore.gate)": gate,
         "i(vdd)": current,
         "i(vpa)": np.zeros_like(t),
     })
@@ -150,6 +158,7 @@ def test_keyed_picks_worst_stop_in_either_order(tmp_path, order):
     assert figures["off_dbm"] == pytest.approx(-70.0, abs=0.05)
     assert figures["vpeak_v"] == pytest.approx(4.2, abs=1e-6)
     assert figures["gate_stopped_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["gate_parked_mv"] == pytest.approx(20.0, abs=1e-6)
     assert figures["idle_ma"] == pytest.approx(3.0, abs=1e-3)
 
 
@@ -172,7 +181,7 @@ def test_startup_never_started_gives_no_figure(tmp_path):
         startup.measure(tmp_path, 1.5)
 
 
-def write_aged(folder, fresh, aged_amplitude, rise, cut, devices=8, spread=0.0):
+def write_aged(folder, fresh, aged_amplitude, rise, cut, devices=96, spread=0.0):
     write_waves(folder / "fresh.txt", pa_columns(amplitude=fresh, second=0.0))
     write_waves(folder / "aged.txt", pa_columns(amplitude=aged_amplitude, second=0.0))
     write_log(folder, vth_rise_pct=rise, sat_cut_pct=cut, aged_devices=devices,
@@ -181,27 +190,27 @@ def write_aged(folder, fresh, aged_amplitude, rise, cut, devices=8, spread=0.0):
 
 def test_aged_loss(tmp_path):
     write_aged(tmp_path, 1.0, 0.9, 2.5, 9.0)
-    figures = aged.measure(tmp_path, 1.35)
+    figures = aged.measure(tmp_path, 1.35, 96)
     assert figures["loss_db"] == pytest.approx(-20 * np.log10(0.9), abs=0.01)
 
 
 def test_aged_gain_reads_negative(tmp_path):
     write_aged(tmp_path, 0.9, 1.0, 2.5, 9.0)
-    assert aged.measure(tmp_path, 1.35)["loss_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
+    assert aged.measure(tmp_path, 1.35, 96)["loss_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
 
 
 @pytest.mark.parametrize("rise, cut", [(1.0, 9.0), (2.5, 7.0), (2.9, 9.0), (2.5, 9.8)])
 def test_aged_withheld_without_the_shift(tmp_path, rise, cut):
     write_aged(tmp_path, 1.0, 0.9, rise, cut)
     with pytest.raises(MeasureError, match="copy"):
-        aged.measure(tmp_path, 1.35)
+        aged.measure(tmp_path, 1.35, 96)
 
 
-@pytest.mark.parametrize("devices, spread", [(0, 0.0), (8, 0.06)])
+@pytest.mark.parametrize("devices, spread", [(0, 0.0), (95, 0.0), (96, 0.06)])
 def test_aged_withheld_when_the_switch_missed_the_cut(tmp_path, devices, spread):
     write_aged(tmp_path, 1.0, 0.9, 2.5, 9.0, devices, spread)
     with pytest.raises(MeasureError, match="switch devices"):
-        aged.measure(tmp_path, 1.35)
+        aged.measure(tmp_path, 1.35, 96)
 
 
 def driver_columns(width=0.35e-9, edge=50e-12, restart=True, static_high=0.0):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kaumeas.envelope import duty, settle_ns, windows_agree
+from kaumeas.envelope import duty, settle_ns, turn_on_voltage, windows_agree
 from kaumeas.spectrum import cycle_powers
 from kaumeas.waves import MeasureError
 
@@ -35,6 +35,38 @@ def test_duty_window_past_data_fails():
     t, v = trapezoid()
     with pytest.raises(MeasureError, match="outside the data"):
         duty(t, v, 0.5, F0, 2 * PERIOD, 10)
+
+
+def drain_ramp(t):
+    # a drain that falls 1 V a period from 1 V, so each crossing time maps to a known voltage
+    return 1.0 - (t % PERIOD) / PERIOD
+
+
+def test_turn_on_voltage_reads_drain_at_rising_gate():
+    t, v = trapezoid(cycles=12)
+    dense = np.linspace(t[0], t[-1], 20001)
+    gate = np.interp(dense, t, v)
+    # the gate rises through 0.5 V at 50 ps into each period and falls at 0.3 periods + 50 ps
+    rise = 50e-12 / PERIOD
+    fall = 0.3 + rise
+    assert turn_on_voltage(dense, gate, drain_ramp(dense), 0.5, F0, 0.37 * PERIOD, 10) == \
+        pytest.approx(1 - rise, abs=0.002)
+    assert turn_on_voltage(dense, -gate, drain_ramp(dense), -0.5, F0, 0.37 * PERIOD, 10) == \
+        pytest.approx(1 - fall, abs=0.002)
+
+
+def test_turn_on_voltage_needs_one_crossing_a_cycle():
+    t, v = trapezoid(cycles=12)
+    dense = np.linspace(t[0], t[-1], 20001)
+    with pytest.raises(MeasureError, match="upwards 0 times"):
+        turn_on_voltage(dense, np.zeros_like(dense), drain_ramp(dense), 0.5, F0,
+                        0.37 * PERIOD, 10)
+
+
+def test_turn_on_voltage_of_short_drain_fails():
+    t, v = trapezoid(cycles=12)
+    with pytest.raises(MeasureError):
+        turn_on_voltage(t, v, drain_ramp(t)[:-1], 0.5, F0, 0.37 * PERIOD, 10)
 
 
 def test_windows_agree():

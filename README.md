@@ -15,86 +15,101 @@ rfin ---||--[inv]--+--[schmitt]--[pulse]--[taper]--+ gate           Lf
         Cc    |    |  kau_driver                   |                 |
              Rf    |                               |  [M1] ===+====== drain --C0--L0--+--Lm-- rfout (50 ohm)
               +----+  kau_input                   |   |  Csh                   Lt
-en ---[kau_enable]--- on, onb ---> input, driver; clamp on gate                   Ct
+en ---[kau_enable]--- on ---> input, driver; clamp on gate                        Ct
                                                       vss                         vss
 ```
 
 The carrier from a 50 ohm source is squared by an AC-coupled self-biased
 inverter. A Schmitt trigger restores its level, and the pulse former makes one
 pulse from each rising edge (the squared carrier ANDed with a poly resistor
-and MIM capacitor delay of its complement). A five-stage taper drives the
+and MIM capacitor delay of its complement). A charge pump that senses the
+switch gate sets the ramp's charging current, so the duty follows the switch
+gate itself rather than the gate delays. A five-stage taper drives the
 2.4 mm thick-oxide switch. The load network has a series resonator of loaded
 Q 2, a 1.8 GHz trap as the shunt arm of an L-match, and a series coil to
 50 ohm. EN parks the switch with a clamp on its gate.
 
 ## Results
 
-Every figure below is from the sign-off run (`signoff run
-signoff/kauswitchamp.toml`) of the CI on this version, on the schematic
-netlists with estimated wire loads. No layout is drawn yet, so no figure is
-from an extracted netlist. The worst corner is given. Peak rows run at 1.65 V.
+The figures below are from one run of `signoff run signoff/kauswitchamp.toml`
+on this version before its commit, the same command that CI runs. The rows
+that drive the whole amplifier ran on the drawn core, extracted by Magic with
+its parallel fingers merged (`make merged`), and the block rows on the block
+schematics. The worst corner is given. Peak rows run at 1.65 V. At ss_cold the
+drawn driver gives no switch pulses, so every row that needs pa, keyed or
+start-up there has no figure at that corner and stands unmet in
+signoff/pending (doc/failures.rst).
 
-| row | limit | value | corner | netlist |
+| row | limit | worst value | corner | netlist |
 |---|---|---|---|---|
-| pout | at least 8 dBm | 9.13 dBm | ss_cold | schematic |
-| drain_eff | at least 35% | 52.5% | ff_cold | schematic |
-| pae | at least 28% at tt | 34.3% | tt | schematic |
-| peak | at most 4.5 V at 1.65 V | 3.93 V | tt, mismatch sample 6 of 10 | schematic |
-| peak_edges | at most 4.5 V at 1.65 V | 4.14 V | ss_cold | schematic |
-| h2 | at most -30 dBc | -36.6 dBc | ff_cold | schematic |
-| aged_loss | at most 0.8 dB at ss_hot | 0.18 dB | ss_hot | schematic |
-| supply | at most 50 mW at tt | 36.2 mW | tt | schematic |
-| function_tt | at least 10 dBm at tt | 10.95 dBm | tt | schematic |
-| keyed_off | at most -40 dBm | -152 dBm | ss_hot | schematic |
-| startup | at most 1000 ns | 66.7 ns | ss_cold | schematic |
-| stability | at least 45 deg | 90.6 deg | ss_cold | schematic |
+| pout | at least 8 dBm | 8.69 dBm, no figure at ss_cold | ss_hot | extracted core |
+| drain_eff | at least 35% | 48.3%, no figure at ss_cold | ss_hot | extracted core |
+| pae | at least 28% at tt | 30.2% | tt | extracted core |
+| peak | at most 4.5 V, mismatch at tt | 4.09 V | tt, sample 1 of 10 | extracted core |
+| peak_corners | at most 4.5 V | 4.20 V | ff_cold | extracted core |
+| peak_edges | at most 4.5 V | 4.30 V | ss_cold | extracted core |
+| h2 | at most -30 dBc | -37.0 dBc, no figure at ss_cold | ff_cold | extracted core |
+| aged_loss | at most 0.8 dB at ss_hot | 0.32 dB | ss_hot | extracted core |
+| supply | at most 50 mW at tt | 38.6 mW | tt | extracted core |
+| function_tt | at least 10 dBm at tt | 10.68 dBm | tt | extracted core |
+| keyed_off | at most -40 dBm | -138.5 dBm | ss_hot | extracted core |
+| startup | at most 1000 ns | 62.2 ns, no figure at ss_cold | ss_hot | extracted core |
+| stability | at least 45 deg | 90.9 deg | ss_cold | input stage schematic |
 | model | at most 0.5 dB | not built | | model |
-| pae_stretch (stretch) | at least 40% at tt | 34.3%, missed | tt | schematic |
+| pae_stretch (stretch) | at least 40% at tt | 30.2%, missed | tt | extracted core |
 | model_aged (stretch) | at most 0.4 dB | not built | | model |
 
 Rows of the project's own configuration, from the same run:
 
-| row | limit | value | corner |
-|---|---|---|---|
-| gate_stopped | at most 50 mV, mismatch at tt | 0.0001 mV | tt |
-| gate_fall_tt | at most 60 ps at tt | 55.6 ps | tt |
-| gate_fall_slow | at most 100 ps at ss | 77.7 ps | ss_hot |
-| driver_static | at most 50 mV | 0.004 mV | ss_hot |
-| parked_gate | at most 50 mV | 24.8 mV | ss_hot |
-| network_h2 | at least 10 dB | 29.5 dB | ff_cold |
-| input_low | at most 0.135 V | 0.006 V | ss_hot |
-| input_high | at least 1.215 V | 1.340 V | ss_cold |
-| switch_isat | at least 105 mA at ss | 83.7 mA, missed | ss_hot |
+| row | limit | worst value | corner | netlist |
+|---|---|---|---|---|
+| gate_stopped | at most 50 mV, mismatch at tt | 0.0001 mV | tt | extracted core |
+| gate_fall_tt | at most 60 ps at tt | 59.8 ps | tt | extracted core |
+| gate_fall_slow | at most 100 ps at ss | 85.3 ps, no figure at ss_cold | ss_hot | extracted core |
+| driver_static | at most 50 mV | 0.003 mV | ss_hot | extracted core |
+| parked_gate | at most 50 mV | 0.005 mV | ss_hot | extracted core |
+| network_h2 | at least 10 dB | 29.5 dB | ff_cold | network schematic |
+| input_low | at most 0.135 V | 0.006 V | ss_hot | input stage schematic |
+| input_high | at least 1.215 V | 1.340 V | ss_cold | input stage schematic |
+| switch_isat | at least 105 mA at ss | 83.6 mA, missed | ss_hot | switch schematic |
 
-At tt the pa bench also prints a duty of 0.31 at the switch threshold, an
-80.8 mA peak switch current, and losses of 3.1 mW in the switch, 3.6 mW in
-the feed coil, 2.1 mW in the series coil, 0.2 mW in the trap coil and 0.6 mW
-in the match coil, from 22.1 mW of vdd_pa and 14.1 mW of vdd. What is not met
-or not built stands in signoff/pending, and each design failure is in
-doc/failures.rst.
+The core's own configuration (`signoff run signoff/kau_core.toml`, same
+version) passes DRC and LVS on the core and its four blocks, and its row
+pout_core gives 8.69 dBm at ss_hot, 10.66 dBm at tt and 12.25 dBm at ff_cold
+on Magic's unmerged extraction, with no figure at ss_cold. Its planted layout
+fault is caught by LVS. At tt the pa bench also prints a duty of 0.29 at the
+switch threshold and a drain voltage of 0.73 V at turn-on (extracted core).
+What is not met or not built stands in signoff/pending, and each design
+failure is in doc/failures.rst. The layout is pictured in
+doc/kau_core_layout.png and described in layout/kau_core.rst.
 
 ## Design values
 
 | quantity | value | reason |
 |---|---|---|
-| on-duty at the switch threshold | 0.31 at tt | in the ideal finite-feed solution tuned for 0.3, the peak stays at 2.56 to 2.68 vdd for a duty of 0.2 to 0.4 |
+| on-duty at the switch threshold | 0.31 at tt, held by the driver's servo | in the ideal finite-feed solution tuned for 0.3, the peak stays at 2.56 to 2.68 vdd for a duty of 0.2 to 0.4 |
 | feed inductance | 5.25 nH, Q 15 | w Lf / R = 0.33 with the shunt capacitance gives q = 1.1 |
 | drain load | 88 ohm, +16 ohm reactive | the series resonator's own 12 ohm loss plus a match from 50 to 76 ohm |
-| shunt capacitance | 4.9 pF: 1.2 pF switch, 3.6 pF MIM, 0.06 pF wiring | w C R = 2.4 at 88 ohm, where a choke-fed design would allow only 0.36 pF |
-| switch | nfet_g5v0d10v5, 2.4 mm in 48 fingers, L 0.5 um | saturation current at 1.35 V at the slow corners |
+| shunt capacitance | 4.9 pF: 1.2 pF switch, 3.0 pF MIM (two 27.4 um units), 0.6 pF drawn drain wiring | w C R = 2.4 at 88 ohm, where a choke-fed design would allow only 0.36 pF |
+| switch | nfet_g5v0d10v5, 2.4 mm in 96 fingers of 25 um (eight groups of twelve), L 0.5 um | saturation current at 1.35 V at the slow corners, and poly delay of about 8 ps a finger with contacts at both ends |
+| core area | 29,534 um2 (401.7 by 73.4 um) | reported by LVS, binds nothing |
 
 ## Set-up
 
-The project needs ngspice 45, the SKY130 PDK under $PDK_ROOT (sky130A), GNU
-make, Python 3 with pip, and the sign-off command `signoff`, which judges every
-row. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that
+The project needs ngspice 45, Magic 8.3, the SKY130 PDK under $PDK_ROOT
+(sky130A), GNU make, Python 3 with pip, and the sign-off command `signoff`,
+which judges every row. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that
 everything that failed is on signoff/pending. On a fresh machine, two commands
 do all the set-up:
 
-    make pa       # installs numpy, scipy and pytest, runs the pa bench at tt and prints its figures
+    make pa       # installs numpy, scipy and pytest, draws and extracts the core, runs the pa bench at tt
     make check    # runs the measurement tests
 
-`make BENCH CORNER=ss_hot` runs any bench at one corner (pa, aged, keyed,
+`make layout` draws the core from layout/ into build/layout, and `make merged`
+extracts it through `signoff extract` and merges its parallel fingers into
+build/merged/kau_core.spice, the netlist that the sign-off simulates.
+`make picture` redraws doc/kau_core_layout.png with $PYTHON_EXE's KLayout
+module. `make BENCH CORNER=ss_hot` runs any bench at one corner (pa, aged, keyed,
 startup, loop, network, switch, driver, input, enable), and `make signoff`
 runs the whole sign-off. `make crossings` runs the benches once at the
 crossings of the ranges that the sign-off corners leave out (doc/crossings.rst).
@@ -112,9 +127,10 @@ its CPU time.
 
 | folder | content |
 |---|---|
-| circuits | one subcircuit a block, and the top kauswitchamp |
+| circuits | one subcircuit a block, the drawn core kau_core, and the top kauswitchamp |
+| layout | one Magic Tcl script a block and the core's, the layout notes, the finger merge and the picture script |
 | benches | ngspice decks, the bench list shared by the configurations, and the configuration of the crossings |
 | kaumeas | the Python measurements that the benches' post scripts run |
-| tests | measurement tests; tests/cases holds small inputs the project wrote, tests/faults the planted fault |
-| signoff | the configuration, the locked limits and the pending list |
+| tests | measurement and netlist tests; tests/cases holds small inputs the project wrote, tests/faults the planted circuit and layout faults |
+| signoff | the configurations of the amplifier and of the core, the locked limits and the pending list |
 | doc | design review, design failures, benches and CPU time, crossings |
