@@ -8,9 +8,9 @@ vpa vdd_pa 0 {vdd}
 von on 0 {vdd}
 
 * stand-in for the input stage's output, a kit inverter from a 100 ps trapezoid
-* runs for 10 ns, stops low for 50 ns, then runs again
+* runs for 40 ns, past the servo's start-up, stops low for 50 ns, then runs again
 vtone tone 0 pulse(0 {vdd} 0 100p 100p 455.6p 1.11111n)
-vrun run 0 pwl(0 1 10.3n 1 10.301n 0 60.3n 0 60.301n 1)
+vrun run 0 pwl(0 1 40.3n 1 40.301n 0 90.3n 0 90.301n 1)
 bsource source 0 v = v(run) > 0.5 ? v(tone) : 0
 xstand_p squared source vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstand_n squared source 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,7 +43,7 @@ meas dc vth_v when i(vthd)=-5u
 echo "vth_v = $&vth_v"
 
 save gate gate_high gate_rest squared i(vdriver)
-tran 2p 70n 0 2p
+tran 2p 100n 0 2p
 linearize
 wrdata driver.txt v(gate) v(gate_high) v(gate_rest) v(squared) i(vdriver)
 .endc

@@ -6,14 +6,17 @@
 * schmitt trigger, 0.36 V of hysteresis centred on the input stage's rest
 * with the carrier stopped the input stage sits at its own trip point (0.61 to 0.78 V over the
 * corners), inside the band, so this stage holds a rail and the pulse former sees no edge
-xschmitt_n1 schmitt_n in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xschmitt_n2 schmitt in schmitt_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xschmitt_n3 vdd schmitt schmitt_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xschmitt_p1 schmitt_p in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xschmitt_p2 schmitt in schmitt_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xschmitt_p3 vss schmitt schmitt_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsquare_n squared schmitt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsquare_p squared schmitt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two fingers a device, and as many in the squaring inverter: with one, the stacked pfets lifted
+* the drawn output so late at ss_cold (1.35 V, -40 C) that squared and squared_b were runts
+* and the ramp never reset
+xschmitt_n1 schmitt_n in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xschmitt_n2 schmitt in schmitt_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xschmitt_n3 vdd schmitt schmitt_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xschmitt_p1 schmitt_p in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xschmitt_p2 schmitt in schmitt_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xschmitt_p3 vss schmitt schmitt_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsquare_n squared schmitt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsquare_p squared schmitt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xsquare_b_n squared_b squared vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xsquare_b_p squared_b squared vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
@@ -69,15 +72,17 @@ xcharge_p2 charge_b awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 
 * duty servo charge pump
 * the control node charges with the bias current while enabled and awake, and discharges while the
-* switch gate is high through the 1.75 times mirror behind the sense device and through the tracking
+* switch gate is high through the 1.5 times mirror behind the sense device and through the tracking
 * device, so it settles where the two charges balance over a period
 * the mirror alone would hold the duty nearly equal at every corner, and the tracking device, which
-* follows the switch's own drive, lets the slow corners settle near 0.34 to keep their output power
+* follows the switch's own drive, lets the slow corners settle near 0.32 to 0.35 to keep their output
+* power; with 1.75 times the drawn core settled at 0.30 at ss_cold, where the switch's slow edges
+* left it 7.9 dBm
 * while parked or stopped the 4 um long nfet bleeds the control down, so the first pulses after a
 * restart are short and the servo widens them within about 20 ns
 xpump_on pump_up charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xpump_p control bias_p pump_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xpump_n control bias_n pump_sink vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xpump_n control bias_n pump_sink vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpump_sense pump_sink gate vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xpump_track control gate vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xpump_rest control charge_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -103,8 +108,9 @@ xstage4_n stage4 stage3 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17
 xstage4_p stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29.0 as=30.45 pd=212.0 ps=222.6
 
 * last stage, a wide pfet so the short pulse reaches the rail at ss_cold, and an nfet wide enough
-* that the servo's short first pulses still fall within 60 ps at tt
-xfinal_n gate stage4 vss vss sky130_fd_pr__nfet_01v8 w=340 l=0.15 nf=68 ad=49.3 as=50.75 pd=359.72 ps=370.3
+* that the servo's short first pulses still fall within 60 ps at tt with 2 ps to spare on the drawn core,
+* as many fingers as the pfets above it
+xfinal_n gate stage4 vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46
 xfinal_p gate stage4 vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=144 ad=104.4 as=105.85 pd=761.6 ps=772.2
 
 .ends kau_driver

@@ -35,7 +35,7 @@ found add up to the switch's 2400 um within 0.5%.
      - benches/pa.sp
      - extracted core
      - power, efficiency, PAE, peak, second harmonic, supply, duty, drain voltage at turn-on, gate edges and losses over two 20-cycle windows that must agree
-     - 34 s (tt, earlier driver)
+     - 28 s (ss_cold)
    * - aged
      - kaumeas/aged.py with benches/aged.sp
      - extracted core
@@ -45,12 +45,12 @@ found add up to the switch's 2400 um within 0.5%.
      - benches/keyed.sp
      - extracted core
      - parked output and gate, peak through EN edges, carrier stops and restarts and a supply ramp, idle current, gate with the carrier stopped
-     - 70 s (ss_cold, earlier driver)
+     - 61 s (ss_cold)
    * - startup
      - benches/startup.sp
      - extracted core
      - settling after EN rises with the carrier on, over 1.1 us
-     - not timed
+     - 75 s (ss_cold)
    * - loop
      - benches/loop.sp
      - block schematic
@@ -69,8 +69,8 @@ found add up to the switch's 2400 um within 0.5%.
    * - driver
      - benches/driver.sp
      - block schematic
-     - duty, gate edges, driver power, first and settled pulse, gate with static inputs
-     - 24 s
+     - duty, gate edges, driver power, first and settled pulse, gate with static inputs; the settled window starts 33 ns in, past the servo's start-up
+     - 60 s
    * - input
      - benches/input.sp
      - block schematic
@@ -82,14 +82,12 @@ found add up to the switch's 2400 um within 0.5%.
      - parked gate, on and onb levels, delays, static power
      - 2 s
 
-The CPU times of pa and keyed are the user time of one run on the merged
-extraction of the core, taken with `signoff sim` at the corner given. The
-merged netlist has 53 devices against the 508 of Magic's extraction. A pa run
-at ss_cold on the schematic core with the switch's extraction took 76 s
-unmerged and 32 s merged, with output power within 0.01 dB, which is why the
-sign-off simulates the merged netlist. The times of the block benches are
-from the schematic at tt.
-They were taken before the driver gained its servo, whose drawn row is twice
-as long, and the start-up bench was not timed on the extracted core. The
-whole sign-off run of the amplifier's configuration took 961 s of wall time
-on eight cores for its rows, while the core's own configuration ran beside it.
+The CPU times of pa, keyed and start-up are the user time of one ngspice run
+on the merged extraction of the core, with the servo driver, timed on a copy
+of the run folder that `signoff sim` wrote at the corner given. The merged
+netlist has 85 devices against the 571 of Magic's extraction. A pa run at
+ss_cold on the schematic core with the switch's extraction took 76 s unmerged
+and 32 s merged, with output power within 0.01 dB, which is why the sign-off
+simulates the merged netlist. The times of the block benches are from the
+schematic at tt; the driver bench holds three drivers with their switches over
+100 ns. The aged time was taken on the schematic before the core was drawn.

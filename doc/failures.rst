@@ -232,21 +232,46 @@ its long duty had carried output power.
 Servo driver without pulses at ss_cold, extracted
 -------------------------------------------------
 
-On the extracted core the servo driver runs at tt, ss_hot and ff_cold with
+On the extracted core the servo driver ran at tt, ss_hot and ff_cold with
 duties of 0.29, 0.33 and 0.27 (pa, extracted, merged), but at ss_cold the
-switch gate stays at 0 V for the whole pa run, so pa prints no figure there.
-On the schematic the control node already settles near 0.17 V at ss_cold, low
-in its range, and the drawn driver adds the wiring of a 213 um row to the
-pulse former's nodes. The earlier driver, drawn with a 340 um last nfet, lost
-pulses at the same corner (six turn-ons in twenty cycles) and ran at a duty
-of 0.47 at ss_hot, so it was not kept either. The cause at ss_cold is not
-found yet, and the rows that need pa, keyed or start-up at ss_cold are listed
-as unmet.
+switch gate stayed at 0 V for the whole pa run, so pa printed no figure there.
+The earlier driver, drawn with a 340 um last nfet, lost pulses at the same
+corner (six turn-ons in twenty cycles) and ran at a duty of 0.47 at ss_hot.
+
+Cause: a probe of the pulse former's nodes in the extracted pa run at ss_cold
+(scratch copy of the run folder, every driver node saved) showed the Schmitt
+trigger's stacked 4 um pfets lifting its output from 0 to 1.2 V in about
+400 ps with the drawn wiring (9.5 fF on that node, 22 fF on squared, 23 fF and
+6.4 fF of coupling to squared on squared_b), against about 250 ps on the
+schematic. Its high phase was cut to about 150 ps, so squared fell only to
+0.11 V and squared_b rose only to 0.82 V before the next edge. The ramp's
+reset nfet then barely conducted, the ramp stayed near 1.35 V, late stayed
+low and the nand gave no pulse. The timer high_time also stayed charged, so
+awake and the servo's charging were off.
+
+Fix: the Schmitt trigger's six devices and the squaring inverter have two
+fingers each, twice their widths at the same ratios, so its trip points stay
+where they were. With that alone the switch pulsed at ss_cold, but gave
+7.90 dBm against the 8 dBm of the row pout, at a duty of 0.30, the drain at
+0.74 V at turn-on and a gate rise of 146 ps (pa, ss_cold, extracted, merged).
+Tried on copies of the extracted netlist at ss_cold: a switch-type sense
+device (nfet_g5v0d10v5, so the servo would see the switch's own threshold)
+gave 8.02 dBm and a duty of 0.30; a narrower tracking device (0.42 um) 8.67
+dBm but 0.355 at ss_hot; the charge pump's mirror at 1.5 times instead of
+1.75 times 8.54 dBm, with 0.35 at ss_hot and 0.30 at tt. The mirror at 1.5
+times was kept. After the rebuild the pa runs give 10.93, 8.57, 8.96 and
+12.50 dBm at tt, ss_cold, ss_hot and ff_cold with duties of 0.30, 0.32, 0.35
+and 0.28 (pa at each corner, extracted, merged), and start-up settles in
+70 ns at ss_cold (startup, ss_cold, extracted, merged).
 
 Gate fall with the drawn gate wiring
 ------------------------------------
 
 The drawn gate bus adds about 650 fF to the 4 pF switch gate, and the 280 um
 last nfet gave a 68.5 ps gate fall at tt on the extracted core against the
-60 ps of the row gate_fall_tt. The last nfet is now 340 um (68 fingers of
-5 um), which gave 53 ps at tt on the schematic core with the extracted switch.
+60 ps of the row gate_fall_tt. The last nfet was raised to 340 um (68 fingers
+of 5 um), which gave 53 ps at tt on the schematic core with the extracted
+switch, but 59.8 ps on the extracted core (pa, tt, extracted, merged), at the
+row's edge, and 59.9 ps with the servo's mirror at 1.5 times (copy of the
+extracted netlist). The last nfet is now 360 um, 72 fingers, as many as each
+pfet above it, and the fall is 57.9 ps at tt (pa, tt, extracted, merged).

@@ -9,10 +9,11 @@ from kaumeas.waves import MeasureError, mean_over, read_wrdata
 
 COLUMNS = ["v(gate)", "v(gate_high)", "v(gate_rest)", "i(vdriver)"]
 
-# settled cycles before the stop, the stop itself, and the restart
-STEADY = (2 * PERIOD, 6)
-STOP = (40e-9, 60e-9)
-RESTART = (60e-9, 64e-9)
+# settled cycles before the stop, after the servo's start-up of about 20 ns,
+# the stop itself, and the restart
+STEADY = (30 * PERIOD, 6)
+STOP = (70e-9, 90e-9)
+RESTART = (90e-9, 94e-9)
 
 
 def measure(folder, vdd):

@@ -10,16 +10,6 @@ namespace eval kau_core {
 variable root [file dirname $::layout_folder]
 variable origin
 
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 # metals from low to high over the pad, cuts inset by margin
 proc stack {low high x1 y1 x2 y2 {margin 0.12}} {
     set metals {m1 m2 m3 m4}

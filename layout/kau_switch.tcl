@@ -1,17 +1,9 @@
 box 0um 0um 0um 0um
+source [file join [file dirname [file normalize [info script]]] procs.tcl]
 
 namespace eval kau_switch {
 
 variable root [file dirname [file dirname [file normalize [info script]]]]
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 # cut area inset by margin inside both metals
 proc via {type x1 y1 x2 y2 {margin 0.1}} {

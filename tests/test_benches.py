@@ -214,12 +214,12 @@ def test_aged_withheld_when_the_switch_missed_the_cut(tmp_path, devices, spread)
 
 
 def driver_columns(width=0.35e-9, edge=50e-12, restart=True, static_high=0.0):
-    t = np.arange(0, 70e-9, 2e-12)
+    t = np.arange(0, 100e-9, 2e-12)
     phase = t % PERIOD
     rise = np.clip(phase / edge, 0, 1)
     fall = np.clip((phase - edge - width) / edge, 0, 1)
     pulses = 1.5 * (rise - fall)
-    running = (t < 10.3e-9) | ((t > 60.6e-9) if restart else np.zeros_like(t, dtype=bool))
+    running = (t < 40.3e-9) | ((t > 90.6e-9) if restart else np.zeros_like(t, dtype=bool))
     return {
         "time": t,
         "v(gate)": np.where(running, pulses, 0.0),

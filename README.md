@@ -128,7 +128,7 @@ its CPU time.
 | folder | content |
 |---|---|
 | circuits | one subcircuit a block, the drawn core kau_core, and the top kauswitchamp |
-| layout | one Magic Tcl script a block and the core's, the layout notes, the finger merge and the picture script |
+| layout | one Magic Tcl script a block and the core's, the procedures they share (procs.tcl), the layout notes, the finger merge and the picture script |
 | benches | ngspice decks, the bench list shared by the configurations, and the configuration of the crossings |
 | kaumeas | the Python measurements that the benches' post scripts run |
 | tests | measurement and netlist tests; tests/cases holds small inputs the project wrote, tests/faults the planted circuit and layout faults |
