@@ -4,13 +4,22 @@ Crossings
 Each block's bench and the whole-circuit benches were run once at the
 crossings of the specification's ranges that the sign-off corners leave out,
 with `make crossings` (configuration benches/crossings.toml), after the
-driver gained its duty servo. These runs are on the schematic core, without
-the wiring that extraction adds, and are not part of CI. Every figure of a
-whole-circuit bench met the limit of its row, so none was added as a row. The
-driver bench gave no figure at ss_hot_rc_low, because its settled window
-falls inside the servo's start-up there (about 20 ns), so it found one pulse
-where it needs five. The switch's saturation current misses the project's
-105 mA rule at three crossings, as it does at the slow corners.
+pulse former's Schmitt trigger was doubled, the servo's mirror set to 1.5
+times and the last nfet widened to 360 um. These runs are on the schematic
+core, without the wiring that extraction adds, and are not part of CI. Every
+figure of a whole-circuit bench met the limit of its row, so none was added as
+a row; the nearest is the peak at ff_cold_rc_high, 4.42 V against 4.5 V. The
+switch's saturation current misses the project's 105 mA rule at two crossings,
+as it does at the slow corners.
+
+The driver bench gives no figure at ss_hot_rc_low, and stays a listed miss:
+after its 50 ns stop the first three pulses there reach only 0.23, 0.21 and
+0.70 V against the 0.70 V switch threshold, and full pulses start in the
+fourth cycle, 4.1 ns after the restart, past the bench's 4 ns restart window
+(probe of the driver.txt of a rerun at that crossing). The servo's bleed
+shortens the first pulses after a stop by design, and the ramp's poly
+resistor is at its low end at this crossing. The whole-circuit keyed bench, whose carrier stops and restarts, met
+its rows at the same crossing.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -50,50 +59,55 @@ where it needs five. The switch's saturation current misses the project's
      - ss_hot_rc_low
      - ff_cold_rc_high
    * - pa pout_dbm
-     - 12.19
-     - 10.36
-     - 9.62
-     - 12.77
+     - 12.37
+     - 10.60
+     - 9.79
+     - 12.93
    * - pa drain_eff_pct
-     - 54.8
-     - 49.1
-     - 46.4
-     - 57.0
+     - 55.6
+     - 50.0
+     - 47.1
+     - 57.7
    * - pa vpeak_v
-     - 4.18
-     - 3.52
-     - 3.31
-     - 4.38
+     - 4.23
+     - 3.56
+     - 3.34
+     - 4.42
    * - pa h2_dbc
-     - -42.1
-     - -36.1
+     - -42.4
      - -36.4
-     - -42.1
+     - -36.7
+     - -42.3
    * - pa duty
-     - 0.275
-     - 0.348
-     - 0.359
-     - 0.279
+     - 0.286
+     - 0.360
+     - 0.366
+     - 0.292
+   * - pa drain_on_v
+     - 0.59
+     - 0.52
+     - 0.58
+     - 0.49
    * - keyed vpeak_v
-     - 4.18
-     - 3.52
-     - 3.31
-     - 4.38
+     - 4.23
+     - 3.56
+     - 3.34
+     - 4.42
    * - keyed off_dbm
      - -137
-     - -155
+     - -156
      - -155
      - -134
    * - startup settle_ns
-     - 50.0
+     - 45.6
      - 25.6
-     - 28.9
+     - 30.0
      - 41.1
    * - loop pm_deg
-     - 92.5
-     - 97.2
-     - 92.8
-     - 97.0
+     - 92.1
+     - 97.1
+     - 92.4
+     - 96.9
    * - network h2_rejection_db
      - 33.6
      - 29.5
@@ -104,26 +118,31 @@ where it needs five. The switch's saturation current misses the project's
      - 113.5
      - 83.6
      - 135.6
+   * - driver duty
+     - 0.287
+     - 0.362
+     - no figure
+     - 0.294
    * - driver fall_ps
-     - 45.5
-     - 71.6
+     - 41.6
+     - 62.6
      - no figure
-     - 36.6
+     - 35.0
    * - driver gate_static_mv
-     - 0.0000001
-     - 0.13
+     - 7.2e-08
+     - 0.12
      - no figure
-     - 0.00001
-   * - input low_0p8_v / high_0p8_v
-     - 0.003 / 1.645
-     - 0.014 / 1.346
-     - 0.008 / 1.344
-     - 0.003 / 1.646
+     - 8.3e-06
    * - enable gate_parked_mv
      - 15.3
-     - 25.0
+     - 24.9
      - 24.8
      - 11.8
+   * - input low_0p8_v / high_0p8_v
+     - 0.003 / 1.645
+     - 0.014 / 1.345
+     - 0.008 / 1.344
+     - 0.003 / 1.646
 
 Mismatch at ff_cold was not run again for the servo driver. It was run
 before, with ten fixed-seed samples of the pa and keyed benches on the earlier

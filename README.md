@@ -31,41 +31,47 @@ Q 2, a 1.8 GHz trap as the shunt arm of an L-match, and a series coil to
 
 ## Results
 
-The figures below are from one run of `signoff run signoff/kauswitchamp.toml`
-on this version before its commit, the same command that CI runs. The rows
-that drive the whole amplifier ran on the drawn core, extracted by Magic with
-its parallel fingers merged (`make merged`), and the block rows on the block
-schematics. The worst corner is given. Peak rows run at 1.65 V. At ss_cold the
-drawn driver gives no switch pulses, so every row that needs pa, keyed or
-start-up there has no figure at that corner and stands unmet in
-signoff/pending (doc/failures.rst).
+The figures below are from the sign-off runs of `.ci/run` on a clean clone of
+this version's circuits, layout and benches (`signoff run` on
+signoff/kauswitchamp.toml and signoff/kau_core.toml), taken before this table
+was written. The rows that drive the whole amplifier ran on the drawn core,
+extracted by Magic with its parallel fingers merged (`make merged`), with the
+load network, which is off the die, as its schematic; the sign-off's table
+labels these rows "schematic" because of that network cell, and the run
+folders' netlists hold the extracted core. The block rows ran on the block
+schematics. The worst corner is given. Peak rows run at 1.65 V.
 
 | row | limit | worst value | corner | netlist |
 |---|---|---|---|---|
-| pout | at least 8 dBm | 8.69 dBm, no figure at ss_cold | ss_hot | extracted core |
-| drain_eff | at least 35% | 48.3%, no figure at ss_cold | ss_hot | extracted core |
-| pae | at least 28% at tt | 30.2% | tt | extracted core |
-| peak | at most 4.5 V, mismatch at tt | 4.09 V | tt, sample 1 of 10 | extracted core |
-| peak_corners | at most 4.5 V | 4.20 V | ff_cold | extracted core |
-| peak_edges | at most 4.5 V | 4.30 V | ss_cold | extracted core |
-| h2 | at most -30 dBc | -37.0 dBc, no figure at ss_cold | ff_cold | extracted core |
-| aged_loss | at most 0.8 dB at ss_hot | 0.32 dB | ss_hot | extracted core |
-| supply | at most 50 mW at tt | 38.6 mW | tt | extracted core |
-| function_tt | at least 10 dBm at tt | 10.68 dBm | tt | extracted core |
-| keyed_off | at most -40 dBm | -138.5 dBm | ss_hot | extracted core |
-| startup | at most 1000 ns | 62.2 ns, no figure at ss_cold | ss_hot | extracted core |
-| stability | at least 45 deg | 90.9 deg | ss_cold | input stage schematic |
+| pout | at least 8 dBm | 8.57 dBm | ss_cold | extracted core |
+| drain_eff | at least 35% | 49.4% | ss_hot | extracted core |
+| pae | at least 28% at tt | 31.1% | tt | extracted core |
+| peak | at most 4.5 V, mismatch at tt | 4.12 V | tt, sample 7 of 10 | extracted core |
+| peak_corners | at most 4.5 V | 4.25 V | ff_cold | extracted core |
+| peak_edges | at most 4.5 V | 4.27 V | ff_cold | extracted core |
+| h2 | at most -30 dBc | -37.3 dBc | ff_cold | extracted core |
+| aged_loss | at most 0.8 dB at ss_hot | 0.29 dB | ss_hot | extracted core |
+| supply | at most 50 mW at tt | 39.7 mW | tt | extracted core |
+| function_tt | at least 10 dBm at tt | 10.93 dBm | tt | extracted core |
+| keyed_off | at most -40 dBm | -138.7 dBm | ss_hot | extracted core |
+| startup | at most 1000 ns | 70.0 ns | ss_cold | extracted core |
+| stability | at least 45 deg | 90.6 deg | ss_cold | input stage schematic |
 | model | at most 0.5 dB | not built | | model |
-| pae_stretch (stretch) | at least 40% at tt | 30.2%, missed | tt | extracted core |
+| pae_stretch (stretch) | at least 40% at tt | 31.1%, missed | tt | extracted core |
 | model_aged (stretch) | at most 0.4 dB | not built | | model |
+
+Output power by corner (pa, extracted core): 10.93 dBm at tt, 8.96 at
+ss_hot, 8.57 at ss_cold and 12.50 at ff_cold, with duties at the switch
+threshold of 0.30, 0.35, 0.32 and 0.28 and the drain at 0.66, 0.64, 0.68 and
+0.88 V when the switch turns on.
 
 Rows of the project's own configuration, from the same run:
 
 | row | limit | worst value | corner | netlist |
 |---|---|---|---|---|
 | gate_stopped | at most 50 mV, mismatch at tt | 0.0001 mV | tt | extracted core |
-| gate_fall_tt | at most 60 ps at tt | 59.8 ps | tt | extracted core |
-| gate_fall_slow | at most 100 ps at ss | 85.3 ps, no figure at ss_cold | ss_hot | extracted core |
+| gate_fall_tt | at most 60 ps at tt | 57.9 ps | tt | extracted core |
+| gate_fall_slow | at most 100 ps at ss | 82.6 ps | ss_cold | extracted core |
 | driver_static | at most 50 mV | 0.003 mV | ss_hot | extracted core |
 | parked_gate | at most 50 mV | 0.005 mV | ss_hot | extracted core |
 | network_h2 | at least 10 dB | 29.5 dB | ff_cold | network schematic |
@@ -73,26 +79,27 @@ Rows of the project's own configuration, from the same run:
 | input_high | at least 1.215 V | 1.340 V | ss_cold | input stage schematic |
 | switch_isat | at least 105 mA at ss | 83.6 mA, missed | ss_hot | switch schematic |
 
-The core's own configuration (`signoff run signoff/kau_core.toml`, same
-version) passes DRC and LVS on the core and its four blocks, and its row
-pout_core gives 8.69 dBm at ss_hot, 10.66 dBm at tt and 12.25 dBm at ff_cold
-on Magic's unmerged extraction, with no figure at ss_cold. Its planted layout
-fault is caught by LVS. At tt the pa bench also prints a duty of 0.29 at the
-switch threshold and a drain voltage of 0.73 V at turn-on (extracted core).
-What is not met or not built stands in signoff/pending, and each design
-failure is in doc/failures.rst. The layout is pictured in
-doc/kau_core_layout.png and described in layout/kau_core.rst.
+The core's own configuration ends SIGNOFF PASS: DRC and LVS pass on the core
+and its four blocks, and its row pout_core gives 10.92 dBm at tt, 8.96 dBm at
+ss_hot, 8.58 dBm at ss_cold and 12.47 dBm at ff_cold on Magic's unmerged
+extraction. Its planted layout fault is caught by LVS, and the amplifier's
+planted driver fault, drawn in the layout as well as written in the schematic,
+is caught by peak_edges on the drawn core. The amplifier's configuration ends
+SIGNOFF OPEN with the model and switch_isat unmet. What is not met or not
+built stands in signoff/pending, and each design failure is in
+doc/failures.rst. The layout is pictured in doc/kau_core_layout.png and
+described in layout/kau_core.rst.
 
 ## Design values
 
 | quantity | value | reason |
 |---|---|---|
-| on-duty at the switch threshold | 0.31 at tt, held by the driver's servo | in the ideal finite-feed solution tuned for 0.3, the peak stays at 2.56 to 2.68 vdd for a duty of 0.2 to 0.4 |
+| on-duty at the switch threshold | 0.30 at tt, held by the driver's servo | in the ideal finite-feed solution tuned for 0.3, the peak stays at 2.56 to 2.68 vdd for a duty of 0.2 to 0.4 |
 | feed inductance | 5.25 nH, Q 15 | w Lf / R = 0.33 with the shunt capacitance gives q = 1.1 |
 | drain load | 88 ohm, +16 ohm reactive | the series resonator's own 12 ohm loss plus a match from 50 to 76 ohm |
 | shunt capacitance | 4.9 pF: 1.2 pF switch, 3.0 pF MIM (two 27.4 um units), 0.6 pF drawn drain wiring | w C R = 2.4 at 88 ohm, where a choke-fed design would allow only 0.36 pF |
 | switch | nfet_g5v0d10v5, 2.4 mm in 96 fingers of 25 um (eight groups of twelve), L 0.5 um | saturation current at 1.35 V at the slow corners, and poly delay of about 8 ps a finger with contacts at both ends |
-| core area | 29,534 um2 (401.7 by 73.4 um) | reported by LVS, binds nothing |
+| core area | 29,687 um2 (404.2 by 73.4 um) | reported by the sign-off of the core, binds nothing |
 
 ## Set-up
 
