@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kaumeas.bench import emit, logged_value, run_dir, supply_volts
+from kaumeas.bench import logged_value, main
 from kaumeas.pa import measure_pair
 from kaumeas.waves import MeasureError
 
@@ -175,24 +175,25 @@ def _input_file(variable):
     return Path(value)
 
 
-def command():
+def simulate(folder, vdd):
+    """Write the aged deck for the netlist that the sign-off gives, run it and measure it."""
+    header = _input_file("SIGNOFF_HEADER")
+    netlist = _input_file("SIGNOFF_NETLIST")
+    root = Path.cwd()
     try:
-        folder = run_dir()
-        vdd = supply_volts()
-        header = _input_file("SIGNOFF_HEADER")
-        netlist = _input_file("SIGNOFF_NETLIST")
-        root = Path.cwd()
         text = netlist.read_text() + "\n" + (root / TOP_NETLIST).read_text()
         devices = switch_devices(text)
         check_width(devices)
         deck = write_deck((root / DECK).read_text(), header, netlist, root, devices)
         (folder / "aged.sp").write_text(deck)
-        run_ngspice(folder)
-        emit(measure(folder, vdd, len(devices)))
-    except (MeasureError, OSError) as error:
-        print(f"aged bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    except OSError as error:
+        raise MeasureError(str(error)) from error
+    run_ngspice(folder)
+    return measure(folder, vdd, len(devices))
+
+
+def command():
+    return main(simulate)
 
 
 if __name__ == "__main__":

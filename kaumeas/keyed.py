@@ -20,6 +20,7 @@ STOPS = {"stopped_high": (315e-9, 330e-9), "stopped_low": (515e-9, 530e-9)}
 def measure(folder, vdd):
     waves = read_wrdata(folder / "keyed.txt", required=COLUMNS)
     t = waves["time"]
+    switch_gate = waves["v(xdut.xcore.gate)"]
 
     parked = harmonic_power(t, waves["v(rfout)"], CARRIER_HZ, PARKED_START, PARKED_CYCLES)
     parked_span = (t >= PARKED_START) & (t <= PARKED_START + PARKED_CYCLES * PERIOD)
@@ -31,14 +32,14 @@ def measure(folder, vdd):
         current = mean_over(t, waves["i(vdd)"] + waves["i(vpa)"], start, stop)
         idle[name] = -1e3 * current
         inside = (t >= start) & (t <= stop)
-        gate[name] = 1e3 * float(np.max(waves["v(xdut.xcore.gate)"][inside]))
+        gate[name] = 1e3 * float(np.max(switch_gate[inside]))
 
     return {
         "off_dbm": dbm(parked),
         "vpeak_v": float(np.max(waves["v(xdut.drain)"])),
         "idle_ma": worst(idle, "max")[1],
         "gate_stopped_mv": worst(gate, "max")[1],
-        "gate_parked_mv": 1e3 * float(np.max(waves["v(xdut.xcore.gate)"][parked_span])),
+        "gate_parked_mv": 1e3 * float(np.max(switch_gate[parked_span])),
     }
 
 

@@ -58,11 +58,9 @@ def _window(waves, start, vdd, threshold=None):
     figures["gate_fall_ps"] = 1e12 * edge_time(t, gate, 0.2 * vdd, 0.8 * vdd, start, stop, False)
     figures["gate_rise_ps"] = 1e12 * edge_time(t, gate, 0.2 * vdd, 0.8 * vdd, start, stop, True)
     if threshold is not None:
-        figures["duty"] = duty(t, waves["v(xdut.xcore.gate)"], threshold, CARRIER_HZ, start,
-                               WINDOW_CYCLES)
-        figures["drain_on_v"] = turn_on_voltage(t, waves["v(xdut.xcore.gate)"],
-                                                waves["v(xdut.drain)"], threshold, CARRIER_HZ,
-                                                start, WINDOW_CYCLES)
+        figures["duty"] = duty(t, gate, threshold, CARRIER_HZ, start, WINDOW_CYCLES)
+        figures["drain_on_v"] = turn_on_voltage(t, gate, waves["v(xdut.drain)"], threshold,
+                                                CARRIER_HZ, start, WINDOW_CYCLES)
     return figures
 
 
