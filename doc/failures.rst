@@ -275,3 +275,19 @@ switch, but 59.8 ps on the extracted core (pa, tt, extracted, merged), at the
 row's edge, and 59.9 ps with the servo's mirror at 1.5 times (copy of the
 extracted netlist). The last nfet is now 360 um, 72 fingers, as many as each
 pfet above it, and the fall is 57.9 ps at tt (pa, tt, extracted, merged).
+
+Runt pulses after a carrier stop at ss_hot_rc_low
+-------------------------------------------------
+
+At the crossing ss_hot_rc_low (ss, 1.35 V, 125 C, resistors and capacitors
+low) the driver bench gives no figure: after its 50 ns stop the first three
+switch-gate pulses reach only 0.23, 0.21 and 0.70 V against the 0.70 V
+threshold, and full pulses start 4.1 ns after the restart, past the bench's
+4 ns restart window (driver bench rerun at that crossing, block schematics;
+doc/crossings.rst). Cause: the servo's bleed pulls the control node down while
+the carrier is stopped, so that the first pulses after a restart are short,
+and with the ramp's poly resistor at its low end they are too short to pass
+the taper at 1.35 V and 125 C. Not fixed: the whole-circuit keyed bench, which
+stops and restarts the carrier, meets its rows at that crossing, and no row of
+the specification bounds the pulses lost after a restart; the bench's miss
+stays listed in doc/crossings.rst.
