@@ -3,13 +3,20 @@ CONFIG := signoff/kauswitchamp.toml
 CORNER ?= tt
 BENCHES := pa aged keyed startup loop network switch driver input enable
 
-.PHONY: deps check signoff crossings layout merged picture $(BENCHES)
+.PHONY: deps check signoff crossings layout merged picture model sweep plots $(BENCHES)
 
 deps: build/.deps
 
 build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
 	mkdir -p build && touch $@
+
+# the Verilog-A model, compiled for ngspice
+model: build/model/kauswitchamp.osdi
+
+build/model/kauswitchamp.osdi: model/kauswitchamp.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -29,13 +36,13 @@ picture: merged
 	$(PYTHON_EXE) layout/picture.py build/extracted/kau_core.gds \
 	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/kau_core_layout.png
 
-check: deps
+check: deps model
 	$(PYTHON) -m pytest -q tests
 
-$(BENCHES): deps merged
+$(BENCHES): deps merged model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: deps merged
+signoff: deps merged model
 	signoff run $(CONFIG)
 
 # once-off runs at the crossings of the ranges, outside CI

@@ -28,19 +28,14 @@ xrest_driver rest gate_rest on vdd 0 kau_driver
 xrest_switch drain_rest gate_rest 0 kau_switch
 rrest vdd_pa drain_rest 50
 
-* switch threshold, one finger copy
-vthd vth_drain 0 0.1
-vthg vth_gate 0 0
-xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+.include benches/threshold_copy.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-dc vthg 0.2 1.4 0.005
-meas dc vth_v when i(vthd)=-5u
-echo "vth_v = $&vth_v"
+.include benches/threshold.inc
 
 save gate gate_high gate_rest squared i(vdriver)
 tran 2p 100n 0 2p

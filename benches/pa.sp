@@ -14,21 +14,12 @@ rsource carrier rfin 50
 ven en_source 0 {vdd}
 ren en_source en 1k
 
-* switch threshold, one finger copy
-vthd vth_drain 0 0.1
-vthg vth_gate 0 0
-xvth vth_drain vth_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+.include benches/threshold_copy.inc
 
 .control
 set num_threads=1
 
-dc vthg 0.2 1.4 0.005
-meas dc vth_v when i(vthd)=-5u
-if vth_v > 0
-  echo "vth_v = $&vth_v"
-else
-  echo "threshold search failed"
-end
+.include benches/threshold.inc
 
 set wr_singlescale
 set wr_vecnames

@@ -1,10 +1,9 @@
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from kaumeas.bench import logged_value, main
+from kaumeas.deck import compose, run_ngspice, signoff_file
 from kaumeas.pa import measure_pair
 from kaumeas.waves import MeasureError
 
@@ -107,14 +106,9 @@ def check_width(devices, expected=SWITCH_WIDTH_UM):
 
 
 def write_deck(template, header, netlist, root, devices):
-    lines = template.splitlines()
-    if not lines:
-        raise MeasureError("the aged deck is empty")
+    lines = compose(template, header, netlist, root)
     body = []
-    for line in lines[1:]:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
-            line = f".include {Path(root) / words[1]}"
+    for line in lines:
         body.append(line)
         if line.strip().lower() == ".control":
             paths = [path for path, _ in devices]
@@ -124,32 +118,21 @@ def write_deck(template, header, netlist, root, devices):
             body.append("+ )")
     if not any(line.startswith("set switch_devices") for line in body):
         raise MeasureError("the aged deck has no .control section")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    return "\n".join(body) + "\n"
 
 
-def run_ngspice(folder, deck="aged.sp"):
-    log = Path(folder) / "run.log"
-    try:
-        with log.open("w") as output:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                  stderr=subprocess.STDOUT, check=False)
-    except OSError as error:
-        raise MeasureError(f"ngspice did not start ({error})") from error
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}, see {log}")
-    errors = [line for line in log.read_text().splitlines()
-              if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise MeasureError(f"ngspice reported: {errors[0].strip()}")
+def check_shift(rise, cut):
+    """The copy's threshold rise and saturation-current cut must be the specified shift."""
+    if not VTH_RISE_PCT[0] <= rise <= VTH_RISE_PCT[1]:
+        raise MeasureError(f"the copy's threshold rose {rise}%, outside {VTH_RISE_PCT}")
+    if not SAT_CUT_PCT[0] <= cut <= SAT_CUT_PCT[1]:
+        raise MeasureError(f"the copy's saturation current fell {cut}%, outside {SAT_CUT_PCT}")
 
 
 def measure(folder, vdd, devices):
     rise = logged_value(folder, "vth_rise_pct")
     cut = logged_value(folder, "sat_cut_pct")
-    if not VTH_RISE_PCT[0] <= rise <= VTH_RISE_PCT[1]:
-        raise MeasureError(f"the copy's threshold rose {rise}%, outside {VTH_RISE_PCT}")
-    if not SAT_CUT_PCT[0] <= cut <= SAT_CUT_PCT[1]:
-        raise MeasureError(f"the copy's saturation current fell {cut}%, outside {SAT_CUT_PCT}")
+    check_shift(rise, cut)
 
     altered = logged_value(folder, "aged_devices")
     spread = logged_value(folder, "mulu0_spread")
@@ -168,17 +151,10 @@ def measure(folder, vdd, devices):
     }
 
 
-def _input_file(variable):
-    value = os.environ.get(variable)
-    if not value or not Path(value).is_file():
-        raise MeasureError(f"{variable} is {value!r}, not a file")
-    return Path(value)
-
-
 def simulate(folder, vdd):
     """Write the aged deck for the netlist that the sign-off gives, run it and measure it."""
-    header = _input_file("SIGNOFF_HEADER")
-    netlist = _input_file("SIGNOFF_NETLIST")
+    header = signoff_file("SIGNOFF_HEADER")
+    netlist = signoff_file("SIGNOFF_NETLIST")
     root = Path.cwd()
     try:
         text = netlist.read_text() + "\n" + (root / TOP_NETLIST).read_text()
@@ -188,7 +164,7 @@ def simulate(folder, vdd):
         (folder / "aged.sp").write_text(deck)
     except OSError as error:
         raise MeasureError(str(error)) from error
-    run_ngspice(folder)
+    run_ngspice(folder, "aged.sp")
     return measure(folder, vdd, len(devices))
 
 

@@ -1,0 +1,31 @@
+kauswitchamp load network at the carrier, for the model
+vpa vdd_pa 0 dc {vdd}
+iin 0 drain dc 0 ac 1
+xnetwork vdd_pa drain out 0 kau_network
+rload out 0 50
+
+.control
+set num_threads=1
+ac lin 1 900e6 900e6
+
+* the feed coil's share of the drive flows into vpa, the rest into the series branch
+let omega = 2 * pi * 900e6
+let feed = i(vpa)
+let series = 1 - feed
+let zfeed = v(drain) / feed
+let zseries = v(drain) / series
+let into = 0.5 * (real(v(drain)) * real(series) + imag(v(drain)) * imag(series))
+let delivered = 0.5 * (real(v(out)) ^ 2 + imag(v(out)) ^ 2) / 50
+
+let lfeed = 1e9 * imag(zfeed) / omega
+let rfeed = real(zfeed)
+let resistance = real(zseries)
+let reactance = imag(zseries)
+let gain = delivered / into
+echo "lfeed_nh = $&lfeed"
+echo "rfeed_ohm = $&rfeed"
+echo "rload_ohm = $&resistance"
+echo "xseries_ohm = $&reactance"
+echo "gain = $&gain"
+.endc
+.end
