@@ -36,6 +36,11 @@ picture: merged
 	$(PYTHON_EXE) layout/picture.py build/extracted/kau_core.gds \
 	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/kau_core_layout.png
 
+# the model's feed-inductance sweep with transistor checks on retuned networks, outside CI
+sweep: deps merged model
+	mkdir -p build/sweep
+	$(PYTHON) -m kaumeas.sweep | tee build/sweep/sweep.txt
+
 check: deps model
 	$(PYTHON) -m pytest -q tests
 

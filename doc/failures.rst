@@ -291,3 +291,42 @@ the taper at 1.35 V and 125 C. Not fixed: the whole-circuit keyed bench, which
 stops and restarts the carrier, meets its rows at that crossing, and no row of
 the specification bounds the pulses lost after a restart; the bench's miss
 stays listed in doc/crossings.rst.
+
+Model 0.7 to 1 dB above the transistors
+---------------------------------------
+
+The first model took the switch as its small-signal on-resistance at a gate
+of vdd (2.26 ohm at tt, switch bench) for the duty at the switch threshold
+(0.30), with the shunt from the parked core (4.58 pF). It gave 11.97 dBm at tt
+against 10.93 dBm from the transistors. Three scratch runs at tt located the
+error. An ideal switch with the same resistance and duty in the built network
+gave 12.03 dBm, so the network analysis and the sinusoidal branch current were
+not at fault. The switch schematic driven by the gate waveform recorded from
+the pa run gave 10.92 dBm, so the switch under its real gate carried all of
+it. The gate reaches 1.3 V within 50 ps but vdd only at the end of the pulse,
+and the switch runs at 0.15 to 0.2 V in the on state, where its conductance is
+about 13% below the 50 mV value. The model's switch is now the rectangle with
+the same mean and mean-square conductance as the conductance waveform that
+the core's gate makes in a plain-load run, read from the switch's conductance
+table at the model's own on-state drain voltage. That gives 11.28 dBm at tt
+(0.35 dB). The gate's charge through the gate-drain capacitance (about 2 pC
+per edge, which lifts the drain by 0.4 V at turn-on) is not in the model and
+was worth a further 0.18 dB in a scratch calculation at tt.
+
+On-state voltage settling slowly at ss_cold
+-------------------------------------------
+
+At ss_cold the fitted on-resistance rises with the on-state voltage that it
+produces, so plain substitution moved the voltage by less each step and had
+not settled (within 2 mV) after eight steps. The model bench now takes secant
+steps after the first, and settles in three (0.405 V).
+
+Sweep tuner running off to a short
+----------------------------------
+
+The first sweep tuned the shunt and series reactance with a Powell hybrid
+root search on the logarithm of w C R. At the design feed it stepped to a
+shunt of about 10^12 times the design value, where the drain is held at zero
+and both tuning conditions are met trivially. The tuner now searches w C R
+from 0.05 to 20 and X / R from -3 to 5 by bounded least squares, starting each
+feed from its neighbour's result.

@@ -145,11 +145,13 @@ def effective_switch(waves, windows, grid, chord):
     return fits[1]
 
 
-def model_deck(parameters, osdi, supply, header=None):
+def model_deck(parameters, osdi, supply, header=None, temperature=None):
     card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     lines = ["kauswitchamp model at one operating point"]
     if header is not None:
         lines.append(f".include {header}")
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
     lines += [f"vsupply vdd 0 {supply:.9g}",
               "nmodel vdd " + " ".join(OUTPUTS) + " fitted",
               f".model fitted kauswitchamp {card}",
@@ -163,9 +165,9 @@ def model_deck(parameters, osdi, supply, header=None):
     return "\n".join(lines) + "\n"
 
 
-def evaluate(folder, parameters, supply, osdi, header=None):
+def evaluate(folder, parameters, supply, osdi, header=None, temperature=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model.sp").write_text(model_deck(parameters, osdi, supply, header))
+    (folder / "model.sp").write_text(model_deck(parameters, osdi, supply, header, temperature))
     run_ngspice(folder, "model.sp")
     figures = {name: logged_value(folder, name) for name in OUTPUTS.values()}
     if not all(math.isfinite(value) for value in figures.values()):
