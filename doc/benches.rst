@@ -17,6 +17,14 @@ because the flat extracted core has no block boundaries to drive. Their rows
 (network_h2, input_low, input_high, switch_isat, stability) are therefore
 judged on the schematic.
 
+The model bench is a command too (kaumeas/model.py). It writes its block
+decks behind the sign-off's header and netlist, each in a folder of its own
+under the run folder, fits the model from them, evaluates the compiled model
+in ngspice until the switch's on-state drain voltage settles within 2 mV, and
+then runs the pa deck at the same corner. It leaves the fitted model cards in
+fitted.json, which `make sweep` and `make plots` read from runs of their own.
+Any failed run, fit or measure ends it with no figure.
+
 The aged bench is a command (kaumeas/aged.py). It reads the netlist that the
 sign-off gives it, finds every nfet_g5v0d10v5 below the amplifier by its
 model, whatever its name, and writes the list into its deck, where each device
@@ -51,6 +59,11 @@ found add up to the switch's 2400 um within 0.5%.
      - extracted core
      - settling after EN rises with the carrier on, over 1.1 us
      - 75 s (ss_cold)
+   * - model
+     - kaumeas/model.py with model/switch.sp, parked.sp, drive.sp and network.sp, then benches/pa.sp
+     - switch and network schematics, extracted core
+     - the Verilog-A model fitted from the block runs, against the transistors' output power (err_db), with the model's own power, efficiency, peak, turn-on voltage, losses, fitted duty and on-resistance, and the aged loss with the aged switch copy's conductance
+     - 76 s (tt), of which the pa run and the plain-load run take most
    * - loop
      - benches/loop.sp
      - block schematic

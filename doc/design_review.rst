@@ -148,8 +148,12 @@ corners and the plan's sections on the drawn core and the model.
      - A model built on the tuned finite-feed solution describes a different
        network at each duty.
      - high
-     - The model solves the built network at the measured duty.
-     - the model and its tests (not built yet, listed in signoff/pending)
+     - The model solves the built network in closed form at the duty fitted
+       from the core's own gate, and the sweep retunes the network at the
+       design duty.
+     - tests/test_model.py (0.91 and 2.63 vdd at a duty of 0.3, 2.56 and 2.68
+       vdd at 0.2 and 0.4 on the same network); the model row at every corner
+       on the extracted core, and at tt on the schematics in make sweep
    * - 14
      - With the core flat, no block bench reaches its drawn block.
      - medium

@@ -330,3 +330,14 @@ shunt of about 10^12 times the design value, where the drain is held at zero
 and both tuning conditions are met trivially. The tuner now searches w C R
 from 0.05 to 20 and X / R from -3 to 5 by bounded least squares, starting each
 feed from its neighbour's result.
+
+Model bench without a figure under the feed-coil fault
+------------------------------------------------------
+
+The first sign-off run with the planted feed-coil slip (52.5 nH) failed to
+catch it. The model bench missed the transistors by 0.61 to 0.77 dB at tt,
+ss_hot and ff_cold, but at ss_cold the switch's on-state voltage ran past the
+0.8 V end of its conductance table, the secant steps were held at the end, and
+the bench printed nothing. A run with no figure is not a catch. The
+conductance table now reaches 2 V, and a voltage heading past it ends the
+bench with that message at once. The fault then gives 0.81 dB at ss_cold.

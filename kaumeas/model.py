@@ -177,7 +177,7 @@ def evaluate(folder, parameters, supply, osdi, header=None, temperature=None):
 
 def solve(folder, network, waves, windows, grid, supply, osdi, header):
     """The model with the switch fitted at its own on-state drain voltage, by secant steps."""
-    chords, gates, _ = grid
+    chords = grid[0]
     chord = CHORD_START_V
     last = None
     for step in range(CHORD_STEPS):
@@ -191,7 +191,10 @@ def solve(folder, network, waves, windows, grid, supply, osdi, header):
         if last is not None and miss != last[1]:
             following = chord - miss * (chord - last[0]) / (miss - last[1])
         last = (chord, miss)
-        chord = float(np.clip(following, chords[0], chords[-1]))
+        if following > chords[-1]:
+            raise MeasureError(f"the switch's on-state voltage heads for {following:.3g} V, past "
+                               f"its conductance table's {chords[-1]:g} V")
+        chord = max(following, chords[0])
     raise MeasureError(f"the switch's on-state voltage did not settle in {CHORD_STEPS} steps")
 
 

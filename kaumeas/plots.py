@@ -34,13 +34,25 @@ def run(command, log):
         raise MeasureError(f"{' '.join(command)} exited with {done.returncode}, see {log}")
 
 
-def figures(log_text, prefix):
-    """name=value pairs of the line that starts with prefix in a signoff sim log."""
+def figures(log_text, bench, key, value):
+    """Figures that signoff sim printed for a bench at tt with only key set to value."""
     for line in log_text.splitlines():
-        if line.startswith(prefix + ":"):
-            return {name.strip(): float(value) for name, value in
-                    (item.split("=") for item in line.split(":", 1)[1].split(","))}
-    raise MeasureError(f"no line '{prefix}:' in the log")
+        head, _, tail = line.partition(": ")
+        words = head.split()
+        if len(words) < 2 or words[:2] != [bench, "tt"] or not tail:
+            continue
+        conditions = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+        if set(conditions) != {key} or not math.isclose(float(conditions[key]), value):
+            continue
+        found = {}
+        for item in tail.split(", "):
+            name, _, text = item.partition("=")
+            try:
+                found[name.strip()] = float(text)
+            except ValueError:
+                continue
+        return found
+    raise MeasureError(f"no {bench} line at tt with {key}={value:g} in the log")
 
 
 def short_runs():
@@ -58,9 +70,11 @@ def short_runs():
              "--out", str(FOLDER / name), "-j", "3"], stdout=log, stderr=subprocess.STDOUT)))
     run(["signoff", "sim", CONFIG, "model", "--corner", "tt", "--samples", "0", "--out",
          str(FOLDER / "model"), "-j", "1"], FOLDER / "model.log")
-    for name, log, process in processes:
-        if process.wait() != 0:
-            raise MeasureError(f"the pa runs over {name} failed, see {FOLDER / name}.log")
+    if not (FOLDER / "model/spec/model/tt/fitted.json").is_file():
+        raise MeasureError(f"the model bench left no fitted cards, see {FOLDER / 'model.log'}")
+    # signoff sim exits non-zero when a row misses off its corner, so the figures are what counts
+    for _, log, process in processes:
+        process.wait()
         log.close()
 
 
@@ -93,8 +107,7 @@ def pa_points(name, key, values):
     text = (FOLDER / f"{name}.log").read_text()
     points = []
     for value in values:
-        where = f"tt {key}={value:g}"
-        found = figures(text, f"pa {where}")
+        found = figures(text, "pa", key, value)
         points.append((value, found["pout_dbm"], found["drain_eff_pct"]))
     return points
 
@@ -163,9 +176,12 @@ def sweep():
     panels[0].plot(feed, [float(row["peak_165_v"]) for row in rows], "o-")
     panels[0].axhline(4.5, color="0.5", linestyle=":")
     panels[0].set_ylabel("peak at 1.65 V (V)")
-    panels[1].plot(feed, [float(row["pout_dbm"]) for row in rows], "o-", label="model")
-    panels[1].plot([float(row["lfeed_nh"]) for row in checks],
-                   [float(row["transistor_pout_dbm"]) for row in checks], "s", label="transistors")
+    panels[1].plot(feed, [float(row["pout_dbm"]) for row in rows], "o-", label="model, extracted core's fit")
+    checked = [float(row["lfeed_nh"]) for row in checks]
+    panels[1].plot(checked, [float(row["model_pout_dbm"]) for row in checks], "^", mfc="none",
+                   color="C2", label="check on schematics, model")
+    panels[1].plot(checked, [float(row["transistor_pout_dbm"]) for row in checks], "s", color="C1",
+                   label="check on schematics, transistors")
     panels[1].set_ylabel("output power (dBm)")
     panels[1].legend(fontsize=7)
     panels[2].plot(feed, [float(row["aged_loss_db"]) for row in rows], "o-")
@@ -187,7 +203,7 @@ def sweep():
 # what each bench simulates in the sign-off
 NETLISTS = {
     "pa": "extracted core", "aged": "extracted core", "keyed": "extracted core",
-    "startup": "extracted core", "model": "model against extracted core",
+    "startup": "extracted core", "model": "model fitted on the extracted core",
     "loop": "input stage schematic", "network": "network schematic",
     "switch": "switch schematic", "input": "input stage schematic", "driver": "driver schematic",
     "enable": "enable schematic",

@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-dc vgate 0 2 0.01 vchord 0.05 0.8 0.05
+dc vgate 0 2 0.01 vchord 0.05 2 0.05
 wrdata fresh.txt v(gate) v(chord) i(vchord)
 
 .include benches/aging.inc
@@ -25,7 +25,7 @@ wrdata fresh.txt v(gate) v(chord) i(vchord)
 foreach group 1 2 3 4 5 6 7 8
   alter @m.xswitch.xm{$group}.msky130_fd_pr__nfet_g5v0d10v5[mulu0] = $mobility_old
 end
-dc vgate 0 2 0.01 vchord 0.05 0.8 0.05
+dc vgate 0 2 0.01 vchord 0.05 2 0.05
 wrdata aged.txt v(gate) v(chord) i(vchord)
 
 * temperature exponent of the fresh on-resistance, 27 C to 77 C

@@ -319,3 +319,12 @@ def test_command_without_a_temperature_fails(tmp_path, monkeypatch, capsys):
     assert model.command() == 1
     assert "SIGNOFF_TEMP" in capsys.readouterr().err
     assert not (tmp_path / "switch").exists()
+
+
+def test_on_state_voltage_past_the_table_fails(tmp_path, monkeypatch):
+    grid = fake_model(monkeypatch, lambda ron: 5.0)
+    waves = {"time": np.linspace(0, 2 * PERIOD, 2001)}
+    waves["v(xcore.gate)"] = np.where((waves["time"] % PERIOD) < 0.3 * PERIOD, 1.5, 0.0)
+    windows = [{"start": 0, "stop": PERIOD}, {"start": PERIOD, "stop": 2 * PERIOD}]
+    with pytest.raises(MeasureError, match="past its conductance table"):
+        model.solve(tmp_path, {}, waves, windows, grid, 1.5, OSDI, None)

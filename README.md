@@ -56,9 +56,9 @@ schematics. The worst corner is given. Peak rows run at 1.65 V.
 | keyed_off | at most -40 dBm | -138.7 dBm | ss_hot | extracted core |
 | startup | at most 1000 ns | 70.0 ns | ss_cold | extracted core |
 | stability | at least 45 deg | 90.6 deg | ss_cold | input stage schematic |
-| model | at most 0.5 dB | not built | | model |
+| model | at most 0.5 dB | 0.35 dB | tt | model against extracted core |
 | pae_stretch (stretch) | at least 40% at tt | 31.1%, missed | tt | extracted core |
-| model_aged (stretch) | at most 0.4 dB | not built | | model |
+| model_aged (stretch) | at most 0.4 dB at ss_hot | 0.39 dB, met | ss_hot | model |
 
 Output power by corner (pa, extracted core): 10.93 dBm at tt, 8.96 at
 ss_hot, 8.57 at ss_cold and 12.50 at ff_cold, with duties at the switch
@@ -84,8 +84,9 @@ and its four blocks, and its row pout_core gives 10.92 dBm at tt, 8.96 dBm at
 ss_hot, 8.58 dBm at ss_cold and 12.47 dBm at ff_cold on Magic's unmerged
 extraction. Its planted layout fault is caught by LVS, and the amplifier's
 planted driver fault, drawn in the layout as well as written in the schematic,
-is caught by peak_edges on the drawn core. The amplifier's configuration ends
-SIGNOFF OPEN with the model and switch_isat unmet. What is not met or not
+is caught by peak_edges on the drawn core, and its planted feed-coil slip
+(52.5 nH for 5.25 nH) by the model row. The amplifier's configuration ends
+SIGNOFF OPEN with switch_isat unmet. What is not met or not
 built stands in signoff/pending, and each design failure is in
 doc/failures.rst. The layout is pictured in doc/kau_core_layout.png and
 described in layout/kau_core.rst.
@@ -97,20 +98,21 @@ described in layout/kau_core.rst.
 | on-duty at the switch threshold | 0.30 at tt, held by the driver's servo | in the ideal finite-feed solution tuned for 0.3, the peak stays at 2.56 to 2.68 vdd for a duty of 0.2 to 0.4 |
 | feed inductance | 5.25 nH, Q 15 | w Lf / R = 0.33 with the shunt capacitance gives q = 1.1 |
 | drain load | 88 ohm, +16 ohm reactive | the series resonator's own 12 ohm loss plus a match from 50 to 76 ohm |
-| shunt capacitance | 4.9 pF: 1.2 pF switch, 3.0 pF MIM (two 27.4 um units), 0.6 pF drawn drain wiring | w C R = 2.4 at 88 ohm, where a choke-fed design would allow only 0.36 pF |
+| shunt capacitance | 4.58 pF at 1.5 V on the extracted core: 1.19 pF switch, 3.04 pF MIM (two 27.4 um units), 0.36 pF drawn drain wiring | w C R = 2.3 at 88 ohm, where a choke-fed design would allow only 0.36 pF |
 | switch | nfet_g5v0d10v5, 2.4 mm in 96 fingers of 25 um (eight groups of twelve), L 0.5 um | saturation current at 1.35 V at the slow corners, and poly delay of about 8 ps a finger with contacts at both ends |
 | core area | 29,687 um2 (404.2 by 73.4 um) | reported by the sign-off of the core, binds nothing |
 
 ## Set-up
 
-The project needs ngspice 45, Magic 8.3, the SKY130 PDK under $PDK_ROOT
-(sky130A), GNU make, Python 3 with pip, and the sign-off command `signoff`,
+The project needs ngspice 45, Magic 8.3, OpenVAF, the SKY130 PDK under
+$PDK_ROOT (sky130A), GNU make, Python 3 with pip, and the sign-off command `signoff`,
 which judges every row. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that
 everything that failed is on signoff/pending. On a fresh machine, two commands
 do all the set-up:
 
-    make pa       # installs numpy, scipy and pytest, draws and extracts the core, runs the pa bench at tt
-    make check    # runs the measurement tests
+    make pa       # installs numpy, scipy, pytest and matplotlib, draws and extracts the core,
+                  # compiles the model, runs the pa bench at tt
+    make check    # runs the measurement and model tests
 
 `make layout` draws the core from layout/ into build/layout, and `make merged`
 extracts it through `signoff extract` and merges its parallel fingers into
@@ -118,7 +120,13 @@ build/merged/kau_core.spice, the netlist that the sign-off simulates.
 `make picture` redraws doc/kau_core_layout.png with $PYTHON_EXE's KLayout
 module. `make BENCH CORNER=ss_hot` runs any bench at one corner (pa, aged, keyed,
 startup, loop, network, switch, driver, input, enable), and `make signoff`
-runs the whole sign-off. `make crossings` runs the benches once at the
+runs the whole sign-off. `make model` compiles the Verilog-A model
+(model/kauswitchamp.va) with OpenVAF into build/model, and `signoff sim
+signoff/kauswitchamp.toml model --corner tt` runs its bench at one corner.
+`make sweep` runs the model's feed-inductance sweep with three transistor
+checks (doc/sweep.rst), and `make plots` runs a short set of pa runs and
+draws the datasheet's plots and its table of characteristics from the last
+sign-off run and sweep (doc/datasheet.rst). `make crossings` runs the benches once at the
 crossings of the ranges that the sign-off corners leave out (doc/crossings.rst).
 `.ci/run` installs what it uses, runs the tests and
 the whole sign-off on every configuration in signoff/, and prints the pending
@@ -137,7 +145,8 @@ its CPU time.
 | circuits | one subcircuit a block, the drawn core kau_core, and the top kauswitchamp |
 | layout | one Magic Tcl script a block and the core's, the procedures they share (procs.tcl), the layout notes, the finger merge and the picture script |
 | benches | ngspice decks, the bench list shared by the configurations, and the configuration of the crossings |
-| kaumeas | the Python measurements that the benches' post scripts run |
+| kaumeas | the Python measurements that the benches' post scripts run, the model bench, the sweep and the plots |
+| model | the Verilog-A model and the decks of the model bench's block runs |
 | tests | measurement and netlist tests; tests/cases holds small inputs the project wrote, tests/faults the planted circuit and layout faults |
 | signoff | the configurations of the amplifier and of the core, the locked limits and the pending list |
-| doc | design review, design failures, benches and CPU time, crossings |
+| doc | datasheet with its plots, design review, design failures, benches and CPU time, crossings, sweep |
