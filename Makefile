@@ -41,6 +41,10 @@ sweep: deps merged model
 	mkdir -p build/sweep
 	$(PYTHON) -m kaumeas.sweep | tee build/sweep/sweep.txt
 
+# the datasheet's plots and table, from the last sign-off run and sweep plus a short set of pa runs
+plots: deps merged model
+	$(PYTHON) -m kaumeas.plots
+
 check: deps model
 	$(PYTHON) -m pytest -q tests
 

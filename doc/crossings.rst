@@ -148,3 +148,6 @@ Mismatch at ff_cold was not run again for the servo driver. It was run
 before, with ten fixed-seed samples of the pa and keyed benches on the earlier
 driver, and gave a pa peak at 1.65 V from 3.80 to 3.89 V and a keyed peak from
 3.92 to 4.02 V against the 4.5 V limit.
+
+The model bench came after these runs and was not run at the crossings. It
+runs at the four sign-off corners in CI.

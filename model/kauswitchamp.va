@@ -1,12 +1,6 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// Finite dc-feed class-E stage on the network as built. The switch is an
-// on-resistance for the on-duty and open for the rest of the period, the
-// current into the series series_power is a sinusoid, and the drain state (shunt
-// voltage, feed-coil current) is solved in closed form over each interval.
-// The period starts at turn-on.
-
 module kauswitchamp(vdd, pout, eff, peak, von, slope, idc, vsw, psw, pfeed);
   inout vdd, pout, eff, peak, von, slope, idc, vsw, psw, pfeed;
   electrical vdd, pout, eff, peak, von, slope, idc, vsw, psw, pfeed;
@@ -20,7 +14,7 @@ module kauswitchamp(vdd, pout, eff, peak, von, slope, idc, vsw, psw, pfeed);
   // whole shunt capacitance at the drain
   parameter real cshunt = 4.9e-12 from (0:inf);
 
-  // series series_power at the carrier, seen from the drain, and the share of its
+  // series branch at the carrier, seen from the drain, and the share of its
   // power that reaches the 50 ohm load
   parameter real rload = 90 from (0:inf);
   parameter real xseries = 16;
@@ -106,9 +100,10 @@ module kauswitchamp(vdd, pout, eff, peak, von, slope, idc, vsw, psw, pfeed);
     end
   endfunction
 
-  // one period in steady state: the fundamental of the drain voltage
-  // (fc cos + fs sin), its peak, the drain and its slope per radian at turn-on,
-  // and the mean currents
+  // one period in steady state from turn-on, the switch gon for the duty d and
+  // open after it, the branch current ia cos + ib sin; gives the fundamental of
+  // the drain voltage (fc cos + fs sin), its peak, the drain and its slope per
+  // radian at turn-on, and the mean currents
   analog function real period;
     input gon, wc, wl, rf, d, supply, ia, ib, n;
     real gon, wc, wl, rf, d, supply, ia, ib;
@@ -121,7 +116,7 @@ module kauswitchamp(vdd, pout, eff, peak, von, slope, idc, vsw, psw, pfeed);
     real start, span, theta, weight, e11, e12, e21, e22, part_v, part_i, v, i, fc;
     integer interval, k;
     begin
-      // state (v, i) per radian; the series_power current enters scaled by 1/wc
+      // state (v, i) per radian; the branch current enters scaled by 1/wc
       on11 = -gon / wc;
       on12 = 1 / wc;
       on21 = -1 / wl;
@@ -198,20 +193,20 @@ module kauswitchamp(vdd, pout, eff, peak, von, slope, idc, vsw, psw, pfeed);
   endfunction
 
   real supply, ron_now, gon, wc, wl, c0, s0, ca, sa, cb, sb, det, ia, ib;
-  real fc, fs, vmax, v0, tilt, imean, i2mean, v2on, series_power, delivered, feed_loss;
+  real fc, fs, vmax, v0, tilt, imean, i2mean, v2on, into_branch, delivered, feed_loss;
 
   analog begin
     supply = V(vdd);
     wc = 2 * `M_PI * freq * cshunt;
     wl = 2 * `M_PI * freq * lfeed;
 
-    // on-resistance at this temperature and gate drive
-    // the operating point starts from a zero supply, so drive and powers are floored
+    // on-resistance at this temperature and gate drive; the operating point
+    // starts from a zero supply, so the drive and the powers are floored
     ron_now = ron * pow($temperature / (tref + `P_CELSIUS0), ron_texp)
               * (vref - ron_vth) / max(supply - ron_vth, 1e-3);
     gon = 1 / max(ron_now, ron_min);
 
-    // the fundamental is linear in the supply and in the series_power current, so three
+    // the fundamental is linear in the supply and in the branch current, so three
     // periods give the balance fc - j fs = (rload + j xseries)(ia - j ib)
     c0 = period(gon, wc, wl, rfeed, duty, supply, 0, 0, points, s0, vmax, v0, tilt, imean, i2mean, v2on);
     ca = period(gon, wc, wl, rfeed, duty, 0, 1, 0, points, sa, vmax, v0, tilt, imean, i2mean, v2on);
@@ -221,9 +216,9 @@ module kauswitchamp(vdd, pout, eff, peak, von, slope, idc, vsw, psw, pfeed);
     ib = (-(ca - rload) * s0 + (sa + xseries) * c0) / det;
     fc = period(gon, wc, wl, rfeed, duty, supply, ia, ib, points, fs, vmax, v0, tilt, imean, i2mean, v2on);
 
-    // powers; the switch takes what the series_power and the feed coil do not
-    series_power = 0.5 * (ia * ia + ib * ib) * rload;
-    delivered = gain * series_power;
+    // powers; the switch takes what the branch and the feed coil do not
+    into_branch = 0.5 * (ia * ia + ib * ib) * rload;
+    delivered = gain * into_branch;
     feed_loss = rfeed * i2mean;
 
     V(pout) <+ 10 * log(max(delivered, 1e-18) / 1e-3);
@@ -233,7 +228,7 @@ module kauswitchamp(vdd, pout, eff, peak, von, slope, idc, vsw, psw, pfeed);
     V(slope) <+ tilt;
     V(idc) <+ imean;
     V(vsw) <+ sqrt(v2on + 1e-24);
-    V(psw) <+ supply * imean - series_power - feed_loss;
+    V(psw) <+ supply * imean - into_branch - feed_loss;
     V(pfeed) <+ feed_loss;
   end
 endmodule

@@ -1,11 +1,8 @@
-from pathlib import Path
-
 import pytest
 
+from conftest import ROOT, signoff_environment
 from kaumeas import aged
 from kaumeas.waves import MeasureError
-
-ROOT = Path(__file__).resolve().parent.parent
 
 TOP = """.subckt kauswitchamp rfin rfout en vdd vdd_pa vss
 xcore rfin en drain vdd vss kau_core
@@ -99,25 +96,17 @@ def test_deck_without_control_fails():
 
 
 def test_command_refuses_a_missing_netlist(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.35")
+    signoff_environment(monkeypatch, tmp_path, 1.35)
     (tmp_path / "header.spice").write_text("* header\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert aged.command() == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
     assert not (tmp_path / "aged.sp").exists()
 
 
 def test_command_runs_nothing_when_a_finger_is_missing(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.35")
+    signoff_environment(monkeypatch, tmp_path, 1.35)
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text(extracted(95).replace(TOP, ""))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert aged.command() == 1
     captured = capsys.readouterr()
     assert captured.out == ""

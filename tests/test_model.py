@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, signoff_environment
 from kaumeas import model
 from kaumeas.waves import MeasureError
 
@@ -295,12 +295,7 @@ def test_on_state_voltage_that_runs_away_fails(tmp_path, monkeypatch):
 
 # the command
 def test_command_without_its_inputs_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.5")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    signoff_environment(monkeypatch, tmp_path, 1.5, 27)
     assert model.command() == 1
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -308,14 +303,9 @@ def test_command_without_its_inputs_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_command_without_a_temperature_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.5")
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    signoff_environment(monkeypatch, tmp_path, 1.5)
     assert model.command() == 1
     assert "SIGNOFF_TEMP" in capsys.readouterr().err
     assert not (tmp_path / "switch").exists()
