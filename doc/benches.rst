@@ -104,5 +104,7 @@ and 32 s merged, with output power within 0.01 dB, which is why the sign-off
 simulates the merged netlist. The times of the block benches are from the
 schematic at tt; the driver bench holds three drivers with their switches over
 100 ns. The aged time was taken on the schematic before the core was drawn.
-The whole of `.ci/run` on a clean clone with an empty HOME took 931 s of wall
-time on eight cores, tests, layout, extraction and both sign-off runs.
+The whole of `.ci/run` on a clean clone with an empty HOME took 891 s of wall
+time on eight cores, with the model compiled, the tests, layout, extraction
+and both sign-off runs, the model bench at four corners and its fault among
+them.

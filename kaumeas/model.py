@@ -26,8 +26,10 @@ CHORD_START_V = 0.1
 CHORD_TOLERANCE_V = 0.002
 CHORD_STEPS = 8
 
+# the compiled model's output nodes and the names they are read under
 OUTPUTS = {"pout": "pout_dbm", "eff": "drain_eff_pct", "peak": "peak_v", "von": "drain_on_v",
-           "slope": "drain_slope_v", "idc": "idc_a", "vsw": "vsw_v", "psw": "loss_switch_w", "pfeed": "loss_feed_w"}
+           "slope": "drain_slope_v", "idc": "idc_a", "vsw": "vsw_v", "psw": "loss_switch_w",
+           "pfeed": "loss_feed_w"}
 
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
