@@ -214,7 +214,7 @@ Feed-inductance sweep
 
 `make sweep` retunes the shunt and series reactance for each feed from
 4.5 nH to 250 nH. The results and the three transistor checks are in
-"Feed-inductance sweep" (doc/sweep.rst). At a fixed design duty the peak
+the document "Feed-inductance sweep". At a fixed design duty the peak
 hardly depends on the feed, while the tuned shunt falls from 5.3 pF to 0.6 pF
 and output power from 11.0 to 3.2 dBm toward a choke.
 
@@ -255,5 +255,5 @@ of twelve 25 um fingers placed symmetrically about one drain bus, inside a
 p+ guard ring, with the shunt MIM on the drain bus and the driver's last stage
 beside it feeding the gate bus from its middle. The layout passes DRC and
 netgen LVS in `signoff run signoff/kau_core.toml`, whose row pout_core gives
-the output power on Magic's unmerged extraction. The layout notes are in
-layout/kau_core.rst.
+the output power on Magic's unmerged extraction. The layout notes, with the
+finger gate-resistance calculation, are kept beside the layout script.
