@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from kaumeas.bench import CARRIER_HZ, PERIOD, logged_value, main
 from kaumeas.deck import compose, run_ngspice, signoff_file
 from kaumeas.envelope import duty, windows_agree
 from kaumeas.pa import measure_pair
-from kaumeas.waves import MeasureError, mean_over, read_wrdata
+from kaumeas.waves import NUMBER, MeasureError, mean_over, read_wrdata
 
 OSDI = Path("build/model/kauswitchamp.osdi")
 BLOCKS = ("switch", "parked", "drive", "network")
@@ -31,9 +30,6 @@ OUTPUTS = {"pout": "pout_dbm", "eff": "drain_eff_pct", "peak": "peak_v", "von": 
            "slope": "drain_slope_v", "idc": "idc_a", "vsw": "vsw_v", "psw": "loss_switch_w",
            "pfeed": "loss_feed_w"}
 
-_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
-
-
 def read_table(path, required):
     """Columns of a wrdata table whose scale need not increase (a dc sweep)."""
     path = Path(path)
@@ -47,7 +43,7 @@ def read_table(path, required):
     if missing:
         raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
     for number, fields in enumerate(rows[1:], 2):
-        if len(fields) != len(names) or not all(_NUMBER.fullmatch(field) for field in fields):
+        if len(fields) != len(names) or not all(NUMBER.fullmatch(field) for field in fields):
             raise MeasureError(f"{path}: line {number} is not {len(names)} numbers")
     table = np.array(rows[1:], dtype=float)
     if not np.all(np.isfinite(table)):
@@ -105,8 +101,7 @@ def equivalent_switch(t, g, start, stop):
 
 def threshold_gate(grid, supply, chord=None):
     """Gate voltage where the on-resistance law 1 / (vg - vth) would reach zero conductance."""
-    chords, gates, values = grid
-    chord = chords[0] if chord is None else chord
+    chord = grid[0][0] if chord is None else chord
     high, low = conductance(grid, [supply, supply - 0.1], chord)
     if not high > low > 0:
         raise MeasureError(f"conductance {low:g} to {high:g} S does not rise with the gate")
@@ -115,8 +110,7 @@ def threshold_gate(grid, supply, chord=None):
 
 def drive_figures(folder, vdd):
     """Threshold duty, driver power and gate record of the core into a plain load."""
-    waves = read_wrdata(folder / "drive.txt",
-                        required=("v(xcore.gate)", "v(carrier)", "v(rfin)", "i(vdd)"))
+    waves = read_wrdata(folder / "drive.txt", required=("v(xcore.gate)", "i(vdd)"))
     vth = logged_value(folder, "vth_v")
     windows = []
     for first, cycles in DRIVE_WINDOWS:

@@ -1,6 +1,5 @@
 import csv
 import json
-import math
 import subprocess
 import sys
 import tomllib
@@ -14,6 +13,7 @@ import numpy as np  # noqa: E402
 
 from kaumeas.bench import PERIOD  # noqa: E402
 from kaumeas.model import OSDI, evaluate  # noqa: E402
+from kaumeas.runs import printed, run  # noqa: E402
 from kaumeas.waves import MeasureError, read_wrdata  # noqa: E402
 
 CONFIG = "signoff/kauswitchamp.toml"
@@ -25,34 +25,6 @@ SUPPLIES = [1.35, 1.5, 1.65]
 TEMPERATURES = [-40, 27, 125]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SIZE = (6.4, 3.6)
-
-
-def run(command, log):
-    with open(log, "w") as output:
-        done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, check=False)
-    if done.returncode != 0:
-        raise MeasureError(f"{' '.join(command)} exited with {done.returncode}, see {log}")
-
-
-def figures(log_text, bench, key, value):
-    """Figures that signoff sim printed for a bench at tt with only key set to value."""
-    for line in log_text.splitlines():
-        head, _, tail = line.partition(": ")
-        words = head.split()
-        if len(words) < 2 or words[:2] != [bench, "tt"] or not tail:
-            continue
-        conditions = dict(word.split("=", 1) for word in words[2:] if "=" in word)
-        if set(conditions) != {key} or not math.isclose(float(conditions[key]), value):
-            continue
-        found = {}
-        for item in tail.split(", "):
-            name, _, text = item.partition("=")
-            try:
-                found[name.strip()] = float(text)
-            except ValueError:
-                continue
-        return found
-    raise MeasureError(f"no {bench} line at tt with {key}={value:g} in the log")
 
 
 def short_runs():
@@ -107,7 +79,7 @@ def pa_points(name, key, values):
     text = (FOLDER / f"{name}.log").read_text()
     points = []
     for value in values:
-        found = figures(text, "pa", key, value)
+        found = printed(text, "pa", "tt", {key: value})
         points.append((value, found["pout_dbm"], found["drain_eff_pct"]))
     return points
 

@@ -6,11 +6,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 from scipy.optimize import least_squares
 
 from kaumeas.bench import CARRIER_HZ
 from kaumeas.model import OSDI, evaluate
+from kaumeas.runs import printed, run
 from kaumeas.waves import MeasureError
 
 OMEGA = 2 * math.pi * CARRIER_HZ
@@ -35,18 +35,11 @@ FIT_CORNERS = ("tt", "ss_hot")
 PEAK_SUPPLY = 1.65
 
 
-def run(command, cwd, log):
-    with open(log, "w") as output:
-        done = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT, check=False)
-    if done.returncode != 0:
-        raise MeasureError(f"{' '.join(map(str, command))} exited with {done.returncode}, see {log}")
-
-
 def fit(corner):
     """The model bench at one corner, whose fitted cards the sweep reuses."""
     out = FOLDER / f"fit_{corner}"
     run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "--out", str(out),
-         "-j", "1"], ".", FOLDER / f"fit_{corner}.log")
+         "-j", "1"], FOLDER / f"fit_{corner}.log")
     path = out / "spec" / "model" / corner / "fitted.json"
     if not path.is_file():
         raise MeasureError(f"{path}: the model bench left no fitted cards")
@@ -155,13 +148,8 @@ def check(row, typical, index):
     network.write_text("\n".join(lines) + "\n")
 
     run(["signoff", "sim", CONFIG, "model", "--corner", "tt", "--samples", "0", "--schematic",
-         "--out", "build/sim", "-j", "1"], copy, copy / "model.log")
-    figures = {}
-    for line in (copy / "model.log").read_text().splitlines():
-        if line.startswith("model tt:"):
-            for item in line.split(":", 1)[1].split(","):
-                name, value = item.strip().split("=")
-                figures[name] = float(value)
+         "--out", "build/sim", "-j", "1"], copy / "model.log", cwd=copy)
+    figures = printed((copy / "model.log").read_text(), "model", "tt")
     if "err_db" not in figures:
         raise MeasureError(f"the check at {row['lfeed_nh']} nH printed no err_db, see {copy}/model.log")
     return {"lfeed_nh": row["lfeed_nh"], "mim_um": width, "series_nh": 1e9 * series,
@@ -182,7 +170,7 @@ def schematic_shunt():
     """The whole drain capacitance of the core schematic with the switch parked, at typical."""
     out = FOLDER / "parked_schematic"
     run(["signoff", "sim", CONFIG, "model", "--corner", "tt", "--samples", "0", "--schematic",
-         "--out", str(out), "-j", "1"], ".", FOLDER / "parked_schematic.log")
+         "--out", str(out), "-j", "1"], FOLDER / "parked_schematic.log")
     log = out / "spec" / "model" / "tt" / "parked" / "run.log"
     for line in log.read_text().splitlines():
         if line.startswith("cshunt_pf = "):

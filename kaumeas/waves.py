@@ -9,12 +9,12 @@ class MeasureError(Exception):
     pass
 
 
-_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 _NONFINITE = {"nan", "+nan", "-nan", "inf", "+inf", "-inf", "infinity", "+infinity", "-infinity"}
 
 
 def _check_field(path, line_number, name, text):
-    if _NUMBER.fullmatch(text):
+    if NUMBER.fullmatch(text):
         return
     problem = "is not finite" if text.lower() in _NONFINITE else "is not a number"
     raise MeasureError(f"{path}: line {line_number}, column {name}: '{text}' {problem}")
@@ -35,7 +35,7 @@ def read_wrdata(path, required=()):
         raise MeasureError(f"{path}: file is empty")
 
     names = lines[0][1]
-    if all(_NUMBER.fullmatch(name) or name.lower() in _NONFINITE for name in names):
+    if all(NUMBER.fullmatch(name) or name.lower() in _NONFINITE for name in names):
         raise MeasureError(f"{path}: no header line of column names")
     if names[0] != "time":
         raise MeasureError(f"{path}: first column is '{names[0]}', expected time")
@@ -45,7 +45,7 @@ def read_wrdata(path, required=()):
             raise MeasureError(f"{path}: duplicated column name {name}")
         seen.add(name)
 
-    row_pattern = re.compile(rf"{_NUMBER.pattern}(?:\s+{_NUMBER.pattern}){{{len(names) - 1}}}")
+    row_pattern = re.compile(rf"{NUMBER.pattern}(?:\s+{NUMBER.pattern}){{{len(names) - 1}}}")
     for number, fields in lines[1:]:
         if len(fields) != len(names):
             raise MeasureError(

@@ -20,8 +20,8 @@ set wr_vecnames
 
 .include benches/threshold.inc
 
-save v(xcore.gate) v(carrier) v(rfin) i(vdd)
+save v(xcore.gate) i(vdd)
 tran 2p 111.2n 60n 2p
-wrdata drive.txt v(xcore.gate) v(carrier) v(rfin) i(vdd)
+wrdata drive.txt v(xcore.gate) i(vdd)
 .endc
 .end

@@ -3,29 +3,6 @@ import pytest
 from kaumeas import plots
 from kaumeas.waves import MeasureError
 
-LOG = """pa tt temp=-40.0: vth_v=0.87832..0.87832, pout_dbm=11.029, drain_eff_pct=54.803
-pa tt temp=27.0: vth_v=0.78761, pout_dbm=10.933, drain_eff_pct=53.846
-pa tt temp=-40.0 vdd=1.65: vth_v=0.87832..0.87832, pout_dbm=12.075, drain_eff_pct=56.009
-row pout, met on the schematic: 10.933 dBm (at least 8) at tt
-"""
-
-
-def test_figures_of_one_condition():
-    found = plots.figures(LOG, "pa", "temp", -40)
-    assert found["pout_dbm"] == pytest.approx(11.029)
-    assert found["drain_eff_pct"] == pytest.approx(54.803)
-    # a range is not a figure
-    assert "vth_v" not in found
-    assert plots.figures(LOG, "pa", "temp", 27)["pout_dbm"] == pytest.approx(10.933)
-
-
-def test_figures_missing_fail():
-    with pytest.raises(MeasureError, match="temp=125"):
-        plots.figures(LOG, "pa", "temp", 125)
-    with pytest.raises(MeasureError, match="vdd=1.65"):
-        plots.figures(LOG, "pa", "vdd", 1.65)
-
-
 def test_characteristics_table(tmp_path, monkeypatch):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\n"
