@@ -116,9 +116,9 @@ Typical characteristics
    temperature (1.5 V), transistors on the extracted core and the model
    fitted at tt.
 
-At tt the switch turns on with the drain at 0.66 V, after the gate has lifted
-it from its 0.35 V minimum through the gate-drain capacitance. The drain peaks
-at 3.62 V at 1.5 V.
+In the sign-off's pa run at tt on the extracted core, the switch turns on with
+the drain at 0.66 V, after the gate has lifted it from its 0.35 V minimum
+through the gate-drain capacitance. The drain peaks at 3.62 V at 1.5 V.
 
 EN timing and start-up
 ----------------------
@@ -129,7 +129,7 @@ ff_cold (startup bench, extracted core; the row allows 1000 ns).
 
 With EN low the enable clamp holds the switch gate below 0.01 mV and the
 output is below -138 dBm at every corner with the carrier running (keyed
-bench). EN edges, a carrier stopped high or low and a supply ramp with EN high
+bench, extracted core, sign-off run). EN edges, a carrier stopped high or low and a supply ramp with EN high
 never hold the switch on: the drain stays under 4.27 V at 1.65 V through the
 whole sequence (peak_edges), and with the carrier stopped the gate rests
 below 0.01 mV (driver_static).
@@ -226,9 +226,10 @@ quantity                          value                                        r
 ================================  ===========================================  ==================================================
 feed inductance                   5.25 nH, Q 15 (1.98 ohm)                     w Lf / R = 0.34 and q = 1.1 with the shunt; within 0.1 dB of the sweep's most power, clear of the end of the tuned family near 4.3 nH
 drain load                        87.9 + j16.0 ohm at 900 MHz                  P R / vdd^2 = 0.91 gives 18.9 mW at 1.35 V before the network's 19% loss and the switch's, enough for 8 dBm at the slow corners; a lower load raises the switch current past what 2.4 mm carries there
-shunt at the drain                4.58 pF at 1.5 V: switch 1.19 pF, MIM        w C R = 2.27; a choke-fed design would allow 0.36 pF, less than the switch alone
-                                  3.04 pF (two 27.4 um units), drain wiring
-                                  0.36 pF
+shunt at the drain                4.58 pF at 1.5 V (model bench's parked       w C R = 2.27; a choke-fed design would allow 0.36 pF, less than the switch alone
+                                  run, extracted core, tt): switch 1.19 pF
+                                  (switch bench, schematic), MIM 3.04 pF
+                                  (two 27.4 um units), drain wiring 0.36 pF
 on-duty                           0.30 at the switch threshold at tt, 0.28     the tuned network's peak moves only between 2.56 and 2.68 vdd for duties of 0.2 to 0.4
                                   to 0.35 over the corners
 switch                            nfet_g5v0d10v5, 2.4 mm in 96 fingers of      saturation current at the slow corners, poly delay of about 8 ps a finger contacted at both ends
@@ -239,8 +240,10 @@ second-harmonic trap              6.21 nH and 1.24 pF at 1.8 GHz               t
 The shunt sits 0.38 pF below the value that the sweep tunes for 5.25 nH at a
 duty of 0.3 (4.96 pF), because the drawn drain wiring came out at 0.36 pF
 against the 0.6 pF estimated in the schematic. Adding it back would bring the
-drain at turn-on nearer zero, but in the model 0.45 pF more shunt costs about
-0.5 dB of output power, and ss_cold has only 0.57 dB over its 8 dBm limit.
+drain at turn-on nearer zero, but 0.45 pF more shunt cost about 0.5 dB of
+output power at tt in a scratch calculation of the same class-E analysis
+(switch fitted from the small-signal on-resistance, not a committed run), and
+ss_cold has only 0.57 dB over its 8 dBm limit in the sign-off run.
 The design keeps the smaller shunt.
 
 Layout and area

@@ -98,7 +98,7 @@ described in layout/kau_core.rst.
 | on-duty at the switch threshold | 0.30 at tt, held by the driver's servo | in the ideal finite-feed solution tuned for 0.3, the peak stays at 2.56 to 2.68 vdd for a duty of 0.2 to 0.4 |
 | feed inductance | 5.25 nH, Q 15 | w Lf / R = 0.33 with the shunt capacitance gives q = 1.1 |
 | drain load | 88 ohm, +16 ohm reactive | the series resonator's own 12 ohm loss plus a match from 50 to 76 ohm |
-| shunt capacitance | 4.58 pF at 1.5 V on the extracted core: 1.19 pF switch, 3.04 pF MIM (two 27.4 um units), 0.36 pF drawn drain wiring | w C R = 2.3 at 88 ohm, where a choke-fed design would allow only 0.36 pF |
+| shunt capacitance | 4.58 pF at 1.5 V on the extracted core (model bench, tt): 1.19 pF switch (switch bench, schematic), 3.04 pF MIM (two 27.4 um units), 0.36 pF drawn drain wiring | w C R = 2.3 at 88 ohm, where a choke-fed design would allow only 0.36 pF |
 | switch | nfet_g5v0d10v5, 2.4 mm in 96 fingers of 25 um (eight groups of twelve), L 0.5 um | saturation current at 1.35 V at the slow corners, and poly delay of about 8 ps a finger with contacts at both ends |
 | core area | 29,687 um2 (404.2 by 73.4 um) | reported by the sign-off of the core, binds nothing |
 
