@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/kauswitchamp.toml
 CORNER ?= tt
-BENCHES := pa aged keyed startup loop network switch driver input enable
+BENCHES := pa package aged keyed startup loop network switch driver input enable
 
-.PHONY: deps check signoff crossings layout merged picture model sweep plots $(BENCHES)
+.PHONY: deps check signoff crossings layout merged picture model sweep plots carrier $(BENCHES)
 
 deps: build/.deps
 
@@ -25,6 +25,9 @@ layout:
 	rm -f build/layout/kau_core.mag
 	$(MAGIC) layout/kau_core.tcl < /dev/null
 	test -s build/layout/kau_core.mag
+	rm -f build/layout/kau_network.mag
+	$(MAGIC) layout/kau_network.tcl < /dev/null
+	test -s build/layout/kau_network.mag
 
 # the core's extraction with its parallel fingers merged, which the sign-off simulates
 merged: layout
@@ -44,6 +47,11 @@ sweep: deps merged model
 # the datasheet's plots and table, from the last sign-off run and sweep plus a short set of pa runs
 plots: deps merged model
 	$(PYTHON) -m kaumeas.plots
+
+# the lowest working carrier level and the output across the band, bonded, outside CI
+carrier: deps merged model
+	mkdir -p build/carrier
+	$(PYTHON) -m kaumeas.levels | tee build/carrier/carrier.txt
 
 check: deps model
 	$(PYTHON) -m pytest -q tests

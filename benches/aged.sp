@@ -17,8 +17,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set measured = ( v(rfout) v(rfin) v(carrier) v(xdut.drain) v(xdut.xcore.gate) i(vdd) i(vpa)
-+ @r.xdut.xnetwork.rfeed[p] @r.xdut.xnetwork.rseries[p] @r.xdut.xnetwork.rtrap[p]
-+ @r.xdut.xnetwork.rmatch[p] @r.xdut.xnetwork.rfeed[i] @r.xdut.xnetwork.rseries[i] )
++ @r.xdut.xboard.rfeed[p] @r.xdut.xboard.rseries[p] @r.xdut.xboard.rtrap[p]
++ @r.xdut.xboard.rmatch[p] @r.xdut.xboard.rfeed[i] @r.xdut.xboard.rseries[i] )
 
 * fresh amplifier
 save $measured

@@ -16,7 +16,7 @@ cgate gate 0 3.5p
 
 * next stages: the input stage's footer and park, 30 fF for the driver's
 * the input stage has a supply of its own, so power_uw is this cell alone
-xinput rfin_idle out_idle on vnext 0 kau_input
+xinput rfin_idle out_idle on vnext 0 0 kau_input
 rsource_idle rfin_idle 0 50
 con_driver on 0 30f
 

@@ -17,8 +17,8 @@ vcarrier_0p3 source_0p3 0 pwl(0 0 {start} 0 {start+edge/2} 0.15 {start+edge/2+fl
 rsource_0p8 source_0p8 rfin_0p8 50
 rsource_0p3 source_0p3 rfin_0p3 50
 
-xinput_0p8 rfin_0p8 out_0p8 on vdd 0 kau_input
-xinput_0p3 rfin_0p3 out_0p3 on vdd_small 0 kau_input
+xinput_0p8 rfin_0p8 out_0p8 on vdd 0 0 kau_input
+xinput_0p3 rfin_0p3 out_0p3 on vdd_small 0 0 kau_input
 
 * the driver as load, on a supply of its own so power_mw is the input stage alone
 xload_0p8 out_0p8 gate_0p8 on vload 0 kau_driver

@@ -4,7 +4,7 @@ kauswitchamp keying, carrier stops and supply ramp
 * both supplies ramp up in 10 ns with EN already high
 vdd vdd 0 pwl(0 0 10n {vdd})
 vpa vdd_pa 0 pwl(0 0 10n {vdd})
-xdut rfin rfout en vdd vdd_pa 0 kauswitchamp
+xdut rfin rfout en vdd vdd_pa 0 0 kauswitchamp
 rload rfout 0 50
 
 * EN through the host's 1 kohm: falls at 80 ns, rises again at 130 ns

@@ -6,32 +6,33 @@ von on 0 {vdd}
 vcarrier source 0 0
 rsource source rfin 50
 
-* loop broken between the inverter output and the feedback resistor
+* loop broken between the amplifier's output and the feedback resistor
 * voltage and current injection in turn (Middlebrook), so the resistor still loads the output
-xamplifier rfin out in on vdd 0 kau_input_amplifier
+xamplifier rfin out in on vdd 0 0 kau_input_amplifier
 vinject break out dc 0 ac 1
 iinject 0 break dc 0 ac 0
 xfeedback break in 0 kau_input_feedback
 
-* the driver as load, on a supply of its own
-xload out gate on vload 0 kau_driver
+* the restorer's first inverter as load, on a supply of its own
+xload_n first out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_p first out vload vload sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * the whole cell, closed, to show that the break keeps its operating point
 vcarrier_closed source_closed 0 0
 rsource_closed source_closed rfin_closed 50
-xclosed rfin_closed out_closed on vdd 0 kau_input
+xclosed rfin_closed out_closed on vdd 0 0 kau_input
 xload_closed out_closed gate_closed on vload 0 kau_driver
 
 .control
 set num_threads=1
-save out break out_closed i(vinject)
+save out break xclosed.amplified i(vinject)
 op
 ac dec 40 1k 100g
 alter @iinject[acmag]=1
 alter @vinject[acmag]=0
 ac dec 40 1k 100g
 
-let bias_error = abs(op1.v(out) - op1.v(out_closed))
+let bias_error = abs(op1.v(out) - op1.v(xclosed.amplified))
 let voltage_ratio = -ac1.v(out) / ac1.v(break)
 let driver_current = -i(vinject)
 let current_ratio = -driver_current / (1 + driver_current)

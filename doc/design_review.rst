@@ -7,7 +7,11 @@ with the change made for it and the bench that now covers it. Cases 1 to 8
 come from that first round. Cases A and B were added by a second reading of
 the plan during the transistor design. Cases 9 to 16 come from the second
 round, which read the transistor netlists, the pa waveforms at the four
-corners and the plan's sections on the drawn core and the model.
+corners and the plan's sections on the drawn core and the model. Cases 17 to
+21 come from the third round, which read the plan's part beyond the
+specification (the amplifier as bonded, stepped output power and the
+controller) against the extracted core. Cases 20 and 21 concern the segmented
+switch, which is not built yet, so nothing covers them today.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +179,51 @@ corners and the plan's sections on the drawn core and the model.
      - low
      - Two 25 um units, and the port is removed.
      - LVS of the core in signoff/kau_core.toml
+   * - 17
+     - The pads detune the network. The resonator pad moves the drain load
+       from 88 + j15 to 116 + j25 ohm and the trap pad moves the trap from
+       1.8 to 1.7 GHz, so bonded output falls to about 7 dBm at the slow
+       corners.
+     - high
+     - The pads are in every run through the board model, and the network is
+       retuned with them (C0 0.99 pF, trap 7 nH with 0.86 pF, match coil
+       2.28 nH), giving 88 + j15 ohm again at tt.
+     - rows pout and package_pout at every corner, trap_rejection on the
+       drawn capacitors, network bench's drain load
+   * - 18
+     - A trap returned through the die's vss carries the ground bounce to the
+       match node, about -25 dBc of second harmonic bonded.
+     - high
+     - Ct returns on its own pad and bond wire (trap_ground) to the board's
+       ground, counted in the trap's inductance.
+     - rows package_h2 and package_peak at every corner
+   * - 19
+     - At ss_cold the input path stops below 0.7 Vpp, and the ground bounce
+       of 0.16 to 0.29 Vpp in step with the carrier is more than the margin
+       left at 0.8 Vpp. A higher gain alone lets the bounce keep the
+       amplifier running with the carrier stopped.
+     - high
+     - The input stage is a common-source stage whose device returns on a
+       quiet ground of its own pad and wire, with its load to the die's vdd,
+       followed by two inverters that square it for the unchanged Schmitt
+       trigger. The core's decoupling is sized against the ring with the
+       bond wire.
+     - rows drive_margin, package_stopped and package_ripple at every corner;
+       the runs at 0.4, 0.6 and 0.7 Vpp at ss_cold in the design failures
+   * - 20
+     - The segment latch follows the pulse former while the pulse reaches
+       each segment 60 to 170 ps later, so a code change can cut a segment's
+       pulse, and a 32 MHz clock lands at only eight carrier phases.
+     - high
+     - Two-stage resynchronisation in the carrier domain, the latch held
+       closed until the pulse has left the segment, each clamp from the
+       latched enable, and code changes at 16 or more carrier phases.
+     - not built yet (steps in signoff/pending); rows steps_peak and
+       ramp_peak once the segmented switch and the controller exist
+   * - 21
+     - One ladder of whole units cannot hold the step rows at every corner.
+     - medium
+     - Two half-unit segments, and the ladder checked with the model at every
+       corner before it is fixed.
+     - not built yet (steps in signoff/pending); rows steps_largest,
+       steps_smallest and steps_range once the segmented switch exists

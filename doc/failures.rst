@@ -341,3 +341,127 @@ ss_hot and ff_cold, but at ss_cold the switch's on-state voltage ran past the
 the bench printed nothing. A run with no figure is not a catch. The
 conductance table now reaches 2 V, and a voltage heading past it ends the
 bench with that message at once. The fault then gives 0.81 dB at ss_cold.
+
+Pads on the resonator and trap
+------------------------------
+
+With 0.15 pF on every pad, the network tuned without pads moved its drain load
+from 87.8 + j16.3 ohm to 113 + j22 ohm and its trap from 1.80 to 1.60 GHz (a
+scratch calculation of the network at 900 MHz with the trap's 1 nH ground wire
+counted). The pad on the resonator node lifts the high impedance behind C0,
+and the pad across Ct, with the ground wire, pulls the trap down. The network
+was retuned with the pads, its wires and the drain load of the unpadded
+design held, and with the resonator coil left at 31.8 nH so the loaded Q stays
+2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - without pads
+     - with pads and wires
+   * - C0
+     - 1.10 pF (23.3 um MIM)
+     - 0.99 pF (22 um MIM)
+   * - series coil
+     - 31.8 nH
+     - 31.8 nH, 1 nH of it the bond wire
+   * - trap
+     - 6.21 nH and 1.26 pF (24.9 um MIM)
+     - 7 nH (6 nH coil and two 1 nH wires) and 0.86 pF (20.5 um MIM)
+   * - match coil
+     - 6.38 nH
+     - 2.28 nH
+   * - feed coil
+     - 5.25 nH
+     - 5.25 nH, 1 nH of it the bond wire
+
+The network bench on the schematic gives 88.0 + j15.2 ohm at tt and 39.3 dB of
+second-harmonic rejection. A smaller series coil would have lost less in its
+own resistance, but it lowers the loaded Q and was not taken.
+
+Ripple on the bonded die's supply
+---------------------------------
+
+Bonded through 1 nH, the core's supply rippled by 580 mV peak to peak at tt
+(package bench with ideal supplies behind the wires), because every switch
+turn-on draws its 8 to 10 pC in under 100 ps. Ideal capacitors across the die's
+supply gave 144 mV with 100 pF and 71 mV with 200 pF, but 200 pF alone rang
+with the wire near 356 MHz and kept ringing 78 ns after a carrier stop. A
+damped share (a capacitor behind about 2 ohm) stopped the ring.
+
+At ss_cold with the new input stage and a 0.4 Vpp carrier, 220 pF (120 pF
+direct and 100 pF behind 2 ohm) and 300 pF (150 pF behind 1.5 ohm) let the
+pulses settle into a pattern that repeated every third period, with 3.7 dB
+less output and 121 mV of ripple (package bench, schematic core). The
+wire's resonance with the bank sat near a third of the carrier, and the
+pulse former's width, set by a ramp current that follows vdd, fed the ripple
+back. Moving the servo's capacitor from vss to vdd did not help. 200 pF direct
+and 200 pF behind 1.5 ohm settled at every corner, with 32 to 64 mV of ripple.
+
+Drive margin at ss_cold
+-----------------------
+
+Before the change, the input path at ss_cold (1.35 V, -40 C) gave no switch
+pulses at 0.4 and 0.6 Vpp and 8.64 dBm at 0.7 Vpp (pa bench with the carrier
+scaled, extracted core, die pins, no pads). The input inverter rests at its
+trip point with both devices barely on, 30 uA at ss_cold, and its gain at
+900 MHz with a 200 fF load is 0.84 (a scratch AC run at the operating point).
+
+Attempt 1 made the inverter's devices low-threshold (36/72 um), for a gain of
+about 7 at ss_cold. At die pins the path then squared 0.3 Vpp in the input
+bench, but in the pa run at ss_cold 0.4 Vpp held the switch gate high for two
+whole periods and then stopped, and 0.6 and 0.7 Vpp did not settle (8.04 then
+7.98 dBm at 0.7 Vpp). Bonded, the output at ss_cold fell to -25 to -5 dBm at
+0.8 Vpp, and at ff_cold the amplifier kept running with the carrier stopped,
+at 8.6 dBm near 1.17 GHz. The die's vss moved by 0.22 Vpp against the board,
+and with the higher gain that bounce alone drove the input. Not kept.
+
+Attempt 2 made the input stage a common-source stage: a low-threshold nfet
+whose source returns through the footer on a quiet ground of its own pad and
+wire, with a 1.6 kohm load to the die's vdd. The carrier and the input device
+then share the board's ground, and the load keeps the output on the die's
+rails. The carrier stopped gave -195 dBm or less at every corner, bonded. At
+ss_cold, though, the Schmitt trigger's low threshold is 0.25 V, and the stage's
+output at 0.4 Vpp dipped only briefly below it, so the trigger's output never
+reached the rail and the amplifier stopped (package bench, schematic core).
+
+Attempt 3 added two inverters after the common-source stage, which square its
+output for the trigger and keep the output high while parked. Bonded with
+ideal decoupling, drive_margin was met at tt, ss_hot and ff_cold with under
+0.01 dB, and at ss_cold on the schematic core once the decoupling was enlarged
+(the section above). On the extracted core, bonded, ss_cold still gave no
+output at 0.4 Vpp (-52.7 dBm), and at 0.6, 0.7 and 0.8 Vpp an output that did
+not settle (1.8 then -4.3 dBm, 7.90 then 8.08 dBm, 7.55 then 7.61 dBm in two
+20-period windows; carrier bench, each level from the start of the run). The
+restorer's output was high for 53 to 59% of a period at 0.4 Vpp, and the
+Schmitt trigger, whose output rises at ss_cold against its hysteresis device,
+made runts from the short low times that were left.
+
+Attempt 4 lifted the first restorer inverter's trip point with a pfet three
+times its nfet (6 um against 2 um, where it was twice). The same runs at
+ss_cold then gave RESULTS_AFTER. In the package bench, where the carrier falls
+from 0.8 to 0.4 Vpp over ten periods, the output at 0.8 Vpp is 8.57 dBm with
+-40.9 dBc of second harmonic, but after the fall the amplifier stops. The
+stage's rest rises from 0.62 V at 0.8 Vpp to 0.71 V at 0.4 Vpp, and moves with
+the 50 ns time constant of the 20 kohm feedback resistor on the 2.5 pF
+coupling. While it moves, the restorer's output is high for up to 78% of a
+period, the Schmitt trigger's output stays below 0.8 V and the pulse former
+stops, and it does not start again within the 70 periods of the bench (a copy
+of the package deck with the input path's nodes saved, extracted core, before
+the supply pads of the next section were added). drive_margin and package_h2 have no
+figure at ss_cold and stay open. A restorer whose trip follows the stage's
+rest, such as a second self-biased inverter coupled through its own
+capacitor, would remove the dependence on the level. It was not built.
+
+Bonded runs at ff_cold
+----------------------
+
+The package bench at ff_cold first stopped at 10.6 ns on a timestep too small
+at vdd_wire, the node between the supply's wire and the die. The bench then
+had no pads on the die's vdd, vss and en, although every pad has its 0.15 pF.
+Gear integration ran ff_cold but stopped the carrier bench at ss_cold at
+15 ns on the same node. With the three missing pads in the bonding (0.15 pF on
+vdd and on en, 0.6 pF on the four vss pads, each to the board's ground) and the
+default integration, both ran, and ss_cold gave 8.567 dBm in either bench at
+0.8 Vpp.

@@ -199,7 +199,8 @@ def network_parameters(folder, parked):
     lfeed = 1e-9 * logged_value(folder, "lfeed_nh")
     rload = logged_value(folder, "rload_ohm")
     gain = logged_value(folder, "gain")
-    cshunt = 1e-12 * logged_value(parked, "cshunt_pf")
+    # the drain pad is on the board side of the core, so it adds to the core's own shunt
+    cshunt = 1e-12 * (logged_value(parked, "cshunt_pf") + logged_value(folder, "cpad_pf"))
     if not (lfeed > 0 and rfeed >= 0 and rload > 0 and 0 < gain <= 1 and cshunt > 0):
         raise MeasureError(f"network lfeed {lfeed}, rfeed {rfeed}, rload {rload}, gain {gain}, "
                            f"shunt {cshunt} are not a passive class-E load")

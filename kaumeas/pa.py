@@ -11,7 +11,7 @@ WINDOW_CYCLES = 20
 FIRST_CYCLE = 60
 AGREEMENT = {"pout_dbm": 0.05, "duty": 0.005, "vpeak_v": 0.020, "drain_on_v": 0.02, "gate_fall_ps": 3.0}
 
-NETWORK = "xdut.xnetwork"
+NETWORK = "xdut.xboard"
 COILS = {"feed": "rfeed", "series": "rseries", "trap": "rtrap", "match": "rmatch"}
 COLUMNS = ["v(rfout)", "v(rfin)", "v(carrier)", "v(xdut.drain)", "v(xdut.xcore.gate)", "i(vdd)",
            "i(vpa)", f"@r.{NETWORK}.rfeed[i]", f"@r.{NETWORK}.rseries[i]"] + \

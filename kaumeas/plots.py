@@ -174,9 +174,11 @@ def sweep():
 
 # what each bench simulates in the sign-off
 NETLISTS = {
-    "pa": "extracted core", "aged": "extracted core", "keyed": "extracted core",
-    "startup": "extracted core", "model": "model fitted on the extracted core",
-    "loop": "input stage schematic", "network": "network schematic",
+    "pa": "extracted core and network", "aged": "extracted core and network",
+    "keyed": "extracted core and network", "startup": "extracted core and network",
+    "package": "extracted core and network, bonded",
+    "model": "model fitted on the extracted core and network",
+    "loop": "input stage schematic", "network": "extracted network",
     "switch": "switch schematic", "input": "input stage schematic", "driver": "driver schematic",
     "enable": "enable schematic",
 }

@@ -30,6 +30,7 @@ MIM_GROW_UM = 0.15
 SWITCH_MIM_UM = 27.4
 SWITCH_MIM_UNITS = 2
 SERIES_NH = 31.8
+BOND_WIRE = 1e-9
 
 FIT_CORNERS = ("tt", "ss_hot")
 PEAK_SUPPLY = 1.65
@@ -132,20 +133,21 @@ def check(row, typical, index):
     switch = copy / "circuits/kau_switch.spice"
     text = switch.read_text().replace(f"w={SWITCH_MIM_UM} l={SWITCH_MIM_UM}", f"w={width:.2f} l={width:.2f}")
     switch.write_text(text)
-    network = copy / "circuits/kau_network.spice"
+    # the board's coils, each less the bond wire that counts in its total
+    board = copy / "circuits/kau_board.spice"
     lines = []
-    for line in network.read_text().splitlines():
+    for line in board.read_text().splitlines():
         words = line.split()
         if words and words[0] == "lfeed":
-            line = f"lfeed vdd_pa feed_loss {1e9 * lfeed:.4g}n"
+            line = f"lfeed vdd_pa feed_loss {1e9 * (lfeed - BOND_WIRE):.4g}n"
         elif words and words[0] == "rfeed":
-            line = f"rfeed feed_loss drain {OMEGA * lfeed / COIL_Q:.4g}"
+            line = f"rfeed feed_loss feed_wire {OMEGA * lfeed / COIL_Q:.4g}"
         elif words and words[0] == "lseries":
-            line = f"lseries series_mid series_loss {1e9 * series:.4g}n"
+            line = f"lseries series_wire series_loss {1e9 * (series - BOND_WIRE):.4g}n"
         elif words and words[0] == "rseries":
             line = f"rseries series_loss match {OMEGA * series / COIL_Q:.4g}"
         lines.append(line)
-    network.write_text("\n".join(lines) + "\n")
+    board.write_text("\n".join(lines) + "\n")
 
     run(["signoff", "sim", CONFIG, "model", "--corner", "tt", "--samples", "0", "--schematic",
          "--out", "build/sim", "-j", "1"], copy / "model.log", cwd=copy)

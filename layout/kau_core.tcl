@@ -193,15 +193,152 @@ stack m1 m3 $cx1 $y1 $cx2 $y2
 rect m3 $cx1 $y1 $cx2 $bridge_y2
 stack m1 m3 $cx1 $bridge_y1 $cx2 $bridge_y2
 
+# supply decoupling north of the input stage and driver
+# each switch turn-on draws 8 to 10 pC from vdd in under 100 ps, about ten times what the
+# 1 nH bond wire delivers, so 320 fingers (201 pF) sit directly across the supply
+# 201 pF more in four rows of their own, each unit behind 6 ohm (1.5 ohm in all), damps the
+# ring of the bank with the wire near 250 MHz
+# the kit's model counts the resistor's body alone, and the 1.9 um of poly and the contact row
+# at each head add about 4.5 ohm, so a drawn resistor is nearer 15 ohm than 6
+variable finger {w 20 l 4}
+variable direct_rows {70 85 85 80}
+variable units 4
+variable unit_fingers 80
+variable damping {w 32.13 l 4}
+variable row_gap 1.7
+variable rail_gap 2.6
+variable columns {20 60 100 140 180 220 260 300 340}
+variable half_column 1.5
+
+# the rings of the capacitors are tied to their outer strips
+proc tie {name} {
+    global dev
+    lassign $dev($name,ring) x1 - x2 -
+    lassign $dev($name,diff) low high
+    set strips $dev($name,strips)
+    rect li [expr {$x1 - 0.085}] $low [expr {[lindex $strips 0] + 0.085}] $high
+    rect li [expr {[lindex $strips end] - 0.085}] $low [expr {$x2 + 0.085}] $high
+}
+
+# sources and drains to vss on metal2 to metal4, broken for the vdd columns
+proc plates {name crossing} {
+    global dev
+    variable half_column
+    combs $name 10
+    set strips $dev($name,strips)
+    lassign $dev($name,diff) low high
+    set x1 [expr {[lindex $strips 0] - 0.16}]
+    set x2 [expr {[lindex $strips end] + 0.16}]
+    rect m2 $x1 $low $x2 $high
+    foreach x $crossing {
+        if {$x < $x2} {
+            stack m2 m4 $x1 $low [expr {$x - $half_column - 0.5}] $high
+            set x1 [expr {$x + $half_column + 0.5}]
+        }
+    }
+    if {$x1 < $x2} {
+        stack m2 m4 $x1 $low $x2 $high
+    }
+}
+
+set rail_top [expr {$driver_y + max($driver_height, $input_height)}]
+set row_y [expr {$rail_top + $rail_gap}]
+set rows {}
+set band_east 0
+set index 0
+foreach count $direct_rows {
+    incr index
+    mos xdecap$index nfet_01v8 0.265 $row_y s [dict merge $finger [list nf $count]]
+    tie xdecap$index
+    lappend rows xdecap$index
+    set band_east [expr {max($band_east, [lindex $dev(xdecap$index,ring) 2] + 0.265)}]
+    set row_y [expr {[lindex $dev(xdecap$index,ring) 3] + $row_gap}]
+}
+lassign $dev(xdecap1,ring) - first_y first_east -
+lassign $dev([lindex $rows end],ring) - - - last_y
+
+# vdd bands over the gate pads, the lowest tied down to the input's and driver's rails
+# and the highest under the damping rows
+# metal1 wider than 3 um needs 0.28 um to the strips' ends, where the kit's generator
+# leaves 0.16 um, so the bands stay narrower and reach the rails in fingers
+rect m1 0 [expr {$rail_top + 0.4}] [expr {$first_east + 0.265}] [expr {$first_y + 0.625}]
+stack m1 m3 0 [expr {$rail_top + 0.6}] [expr {$first_east + 0.265}] [expr {$first_y + 0.3}]
+for {set x 0.5} {$x < $first_east - 2} {set x [expr {$x + 5}]} {
+    rect m1 $x [expr {$rail_top - 0.9}] [expr {$x + 2.5}] [expr {$rail_top + 0.5}]
+}
+foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+    set y1 [lindex $dev($lower,ring) 3]
+    set y2 [lindex $dev($upper,ring) 1]
+    rect m1 0 [expr {$y1 - 0.625}] $band_east [expr {$y2 + 0.625}]
+    stack m1 m3 0 [expr {$y1 - 0.3}] $band_east [expr {$y2 + 0.3}]
+}
+set band_top [expr {$last_y + 1.4}]
+rect m1 0 [expr {$last_y - 0.625}] $band_east $band_top
+stack m1 m3 0 [expr {$last_y - 0.3}] $band_east $band_top
+
+# vdd columns on metal3 between the bands
+foreach x $columns {
+    set y1 [expr {$x < $first_east ? $rail_top + 0.6 : [lindex $dev(xdecap1,ring) 3]}]
+    rect m3 [expr {$x - $half_column}] $y1 [expr {$x + $half_column}] $band_top
+}
+foreach name $rows {
+    plates $name $columns
+}
+
+# damping rows, each with its resistor at the west end, raised to the unit's middle
+set unit_y [expr {$last_y + $row_gap}]
+for {set unit 1} {$unit <= $units} {incr unit} {
+    set name xdamp$unit
+    set resistor xdamp_r$unit
+    lassign [device $resistor res_generic_po 0.265 [expr {$unit_y + 0.265}] $damping] x1 y1 x2 y2
+    mos $name nfet_01v8 [expr {$x2 + 0.265}] $unit_y s [dict merge $finger [list nf $unit_fingers]]
+    lassign $dev($name,ring) - ring_y1 - ring_y2
+    set lift [expr {($ring_y1 + $ring_y2 - $y1 - $y2) / 2}]
+    select cell $resistor
+    move n [um $lift]
+    select clear
+    set y1 [expr {$y1 + $lift}]
+    set y2 [expr {$y2 + $lift}]
+    tie $name
+    gate $name
+    plates $name {}
+
+    # south head down from the vdd strap, north head across to the gate spine
+    stack m1 m3 [expr {$x1 + 1}] [expr {$y1 + 0.95}] [expr {$x2 - 1}] [expr {$y1 + 2.825}]
+    rect m1 [expr {$x2 - 1.5}] [expr {$y2 - 2.825}] [expr {$x2 + 0.38}] [expr {$y2 - 0.95}]
+    set strap_top [expr {$y1 + 2.825}]
+    set unit_y [expr {[lindex $dev($name,ring) 3] + $row_gap}]
+}
+set top [expr {[lindex $dev(xdamp$units,ring) 3] + 0.265}]
+
+# vdd strap over the resistors, up from the highest band
+foreach layer {m2 m3} {
+    rect $layer [expr {$x1 + 1}] [expr {$band_top - 1}] [expr {$x2 - 1}] $strap_top
+}
+
+# vss: a metal4 plane over the band, dropped onto the switch's north source plate
+lassign $::pin(kau_switch.vss) plate_x1
+set drop_x1 [expr {$switch_x + $plate_x1 + 1}]
+set drop_x2 [expr {$drop_x1 + 47}]
+rect m4 0 [expr {$rail_top + 0.6}] [expr {$first_east + 0.265}] $top
+rect m4 0 [expr {$well_y2 + 0.8}] $well_x2 $top
+rect m4 $drop_x1 [expr {$switch_y + $switch_height - 16.5}] $drop_x2 [expr {$well_y2 + 0.8}]
+stack m3 m4 $drop_x1 [expr {$switch_y + $switch_height - 16.5}] $drop_x2 [expr {$switch_y + $switch_height - 0.5}]
+
 # ports
 terminal rfin 1 {*}[at kau_input rfin]
 terminal en 2 {*}[at kau_enable en]
 terminal drain 3 {*}[at kau_switch drain]
 terminal vdd 4 [expr {$input_east - 0.5}] $bridge_y1 [expr {$driver_x + 0.5}] $bridge_y2 m1
 terminal vss 5 {*}[at kau_switch vss]
+terminal vss_quiet 6 {*}[at kau_input vss_quiet]
 
-cellname filepath kau_core $folder
-writeall force kau_core
+# the generated capacitors and resistors are saved beside the blocks
+set generated [lsearch -all -inline [cellname list children kau_core] sky130_fd_pr__*]
+foreach cell [list kau_core {*}$generated] {
+    cellname filepath $cell $folder
+}
+writeall force kau_core {*}$generated
 }
 
 quit -noprompt

@@ -11,8 +11,10 @@ class NetlistError(Exception):
 
 
 def _number(text, line):
+    # magic writes a large junction area in kilo (as=2.02819k), and nothing else with a scale
+    kilo = text.endswith("k")
     try:
-        return float(text)
+        return float(text[:-1] if kilo else text) * (1e3 if kilo else 1.0)
     except ValueError:
         raise NetlistError(f"'{text}' in '{line}' is not a plain number") from None
 
@@ -56,9 +58,6 @@ def merge(text):
             out.append(line)
             continue
         name, (drain, gate, source, bulk), model, parameters = parsed
-        if drain == source:
-            out.append(line)
-            continue
         count = parameters.pop("m", 1.0) * parameters.pop("mult", 1.0)
         fingers = parameters.pop("nf", 1.0) * count
         first, second = sorted((drain, source))

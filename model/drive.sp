@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 vload load_supply 0 {vdd}
 * about the load that the network presents at the drain
 rload load_supply drain 90
-xcore rfin en drain vdd 0 kau_core
+xcore rfin en drain vdd 0 0 kau_core
 
 * carrier from its mean and enable, as in the pa bench
 vcarrier carrier 0 pulse(-0.4 0.4 -50p 100p 100p 455.6p 1.11111n)

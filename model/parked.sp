@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 ven en 0 0
 rsource rfin 0 50
 vdrain drain 0 dc {vdd} ac 1
-xcore rfin en drain vdd 0 kau_core
+xcore rfin en drain vdd 0 0 kau_core
 
 .control
 set num_threads=1

@@ -4,9 +4,10 @@ from conftest import ROOT, signoff_environment
 from kaumeas import aged
 from kaumeas.waves import MeasureError
 
-TOP = """.subckt kauswitchamp rfin rfout en vdd vdd_pa vss
-xcore rfin en drain vdd vss kau_core
-xnetwork vdd_pa drain rfout vss kau_network
+TOP = """.subckt kauswitchamp rfin rfout en vdd vdd_pa vss ground
+xcore die_rfin en drain vdd vss kau_core
+xnetwork drain resonator trap trap_ground kau_network
+xboard rfin die_rfin vdd_pa drain resonator trap trap_ground rfout ground kau_board
 .ends
 """
 

@@ -8,7 +8,7 @@ from kaumeas.waves import MeasureError
 F0 = 900e6
 PERIOD = 1 / F0
 W = 2 * np.pi * F0
-NET = "@r.xdut.xnetwork"
+NET = "@r.xdut.xboard"
 
 
 def write_waves(path, columns):

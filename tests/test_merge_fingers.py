@@ -54,9 +54,26 @@ def test_multiplier_counts_as_fingers():
 
 def test_other_devices_are_kept():
     lines = ["X4 rfin in sky130_fd_pr__cap_mim_m3_1 l=25 w=25",
-             "X0 out in vss sky130_fd_pr__res_high_po_0p35 l=20",
-             finger(7, "vss", "vss")]
+             "X0 out in vss sky130_fd_pr__res_high_po_0p35 l=20"]
     assert merge_fingers.merge("\n".join(lines)).splitlines() == lines
+
+
+def test_shorted_capacitor_fingers_merge_with_the_net_area_in_kilo():
+    # magic gives one finger of a shorted bank its whole net's area, the others none
+    text = "\n".join([finger(0, "vss", "vss", source_area="2.02819k", gate="vdd"),
+                      finger(1, "vss", "vss", source_area="0", gate="vdd"),
+                      finger(2, "vss", "vss", source_area="0", gate="vdd")])
+    [device] = devices(merge_fingers.merge(text))
+    sizes = parameters(device)
+    assert device[1:5] == ["vss", "vdd", "vss", "vss"]
+    assert sizes["w"] == 75 and sizes["nf"] == 3
+    assert sizes["as"] == pytest.approx(2028.19)
+    assert sizes["ad"] == pytest.approx(3 * 3.625)
+
+
+def test_a_garbled_size_fails():
+    with pytest.raises(merge_fingers.NetlistError, match="2.0x"):
+        merge_fingers.merge(finger(0, "drain", "vss", source_area="2.0x"))
 
 
 def test_garbled_size_fails():

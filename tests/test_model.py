@@ -245,17 +245,25 @@ def write_logs(folder, **values):
 
 def test_network_parameters_in_the_model_units(tmp_path):
     write_logs(tmp_path / "network", lfeed_nh=5.25, rfeed_ohm=1.98, rload_ohm=87.9, xseries_ohm=16.0,
-               gain=0.81)
+               gain=0.81, cpad_pf=0.15)
     write_logs(tmp_path / "parked", cshunt_pf=4.58)
     card = model.network_parameters(tmp_path / "network", tmp_path / "parked")
     assert card["lfeed"] == pytest.approx(5.25e-9)
-    assert card["cshunt"] == pytest.approx(4.58e-12)
+    assert card["cshunt"] == pytest.approx(4.73e-12)
     assert card["xseries"] == pytest.approx(16.0)
+
+
+def test_network_without_its_drain_pad_fails(tmp_path):
+    write_logs(tmp_path / "network", lfeed_nh=5.25, rfeed_ohm=1.98, rload_ohm=87.9, xseries_ohm=16.0,
+               gain=0.81)
+    write_logs(tmp_path / "parked", cshunt_pf=4.58)
+    with pytest.raises(MeasureError, match="cpad_pf"):
+        model.network_parameters(tmp_path / "network", tmp_path / "parked")
 
 
 @pytest.mark.parametrize("name, value", [("gain", 1.2), ("lfeed_nh", -1.0), ("rload_ohm", 0.0)])
 def test_network_that_is_not_a_load_fails(tmp_path, name, value):
-    values = dict(lfeed_nh=5.25, rfeed_ohm=1.98, rload_ohm=87.9, xseries_ohm=16.0, gain=0.81)
+    values = dict(lfeed_nh=5.25, rfeed_ohm=1.98, rload_ohm=87.9, xseries_ohm=16.0, gain=0.81, cpad_pf=0.15)
     values[name] = value
     write_logs(tmp_path / "network", **values)
     write_logs(tmp_path / "parked", cshunt_pf=4.58)

@@ -17,7 +17,7 @@ def test_characteristics_table(tmp_path, monkeypatch):
     lines = (tmp_path / "characteristics.rst").read_text().splitlines()
     start = lines.index("   * - pout")
     assert lines[start + 1:start + 7] == ["     - at least 8 dBm", "     - 10.93", "     - 8.96",
-                                          "     -", "     -", "     - extracted core"]
+                                          "     -", "     -", "     - extracted core and network"]
     start = lines.index("   * - peak")
     assert lines[start + 2] == "     - 4.03 to 4.12"
 
