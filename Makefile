@@ -31,7 +31,7 @@ layout:
 
 # the core's extraction with its parallel fingers merged, which the sign-off simulates
 merged: layout
-	signoff extract signoff/kau_core.toml kau_core
+	signoff extract layout/extract.toml kau_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/kau_core.spice build/merged/kau_core.spice
 
 # the committed picture of the core, outside CI

@@ -7,8 +7,8 @@
 * the bottom plate on the drain, where its metal3 to substrate adds to the shunt
 xc0 resonator drain sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* second-harmonic trap capacitor, series-resonant at 1.8 GHz with the 7 nH of coil and wires
-* behind it and the trap pad across it
+* second-harmonic trap capacitor, series-resonant at 1.8 GHz with the 7 nH coil, its bond wire
+* counted in, with the 1 nH ground wire in series and the trap pad across it
 xct trap trap_ground sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 
 .ends kau_network
