@@ -9,11 +9,10 @@ xfeedback amplified in vss kau_input_feedback
 * the common-source output is not rail to rail at 0.4 vpp, and at ss_cold the schmitt trigger's
 * low threshold is 0.25 V, so these square it for the trigger
 * two, so that out is high while parked, as the amplifier's own output is
-* the first's pfet is three times its nfet, which lifts its trip point to the common-source
-* stage's rest at ss_cold; at twice, out was high for 59% of a period at 0.4 vpp there and the
-* schmitt trigger's output pulses were runts
+* the first's pfet is twice its nfet: three times settled 0.4 and 0.8 vpp at ss_cold bonded but
+* left the duty servo creeping there, so the model bench's drive run never settled
 xfirst_n first amplified vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xfirst_p first amplified vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xfirst_p first amplified vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xsecond_n out first vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xsecond_p out first vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends kau_input

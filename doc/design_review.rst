@@ -186,8 +186,8 @@ switch, which is not built yet, so nothing covers them today.
        corners.
      - high
      - The pads are in every run through the board model, and the network is
-       retuned with them (C0 0.99 pF, trap 7 nH with 0.86 pF, match coil
-       2.28 nH), giving 88 + j15 ohm again at tt.
+       retuned with them (C0 0.99 pF, trap coil 7 nH and 0.86 pF with a 1 nH
+       ground wire, match coil 2.28 nH), giving 88 + j15 ohm again at tt.
      - rows pout and package_pout at every corner, trap_rejection on the
        drawn capacitors, network bench's drain load
    * - 18
@@ -209,7 +209,10 @@ switch, which is not built yet, so nothing covers them today.
        trigger. The core's decoupling is sized against the ring with the
        bond wire.
      - rows drive_margin, package_stopped and package_ripple at every corner;
-       the runs at 0.4, 0.6 and 0.7 Vpp at ss_cold in the design failures
+       the runs at 0.4, 0.6, 0.7 and 0.8 Vpp at ss_cold in the design
+       failures. drive_margin and package_pout are still open at ss_cold,
+       where the output is 7.56 dBm at 0.8 Vpp and -52.7 dBm at 0.4 Vpp
+       (signoff/pending)
    * - 20
      - The segment latch follows the pulse former while the pulse reaches
        each segment 60 to 170 ps later, so a code change can cut a segment's

@@ -368,7 +368,8 @@ design held, and with the resonator coil left at 31.8 nH so the loaded Q stays
      - 31.8 nH, 1 nH of it the bond wire
    * - trap
      - 6.21 nH and 1.26 pF (24.9 um MIM)
-     - 7 nH (6 nH coil and two 1 nH wires) and 0.86 pF (20.5 um MIM)
+     - 7 nH coil (its 1 nH wire counted in), a 1 nH ground wire and 0.86 pF
+       (20.5 um MIM)
    * - match coil
      - 6.38 nH
      - 2.28 nH
@@ -431,28 +432,57 @@ output for the trigger and keep the output high while parked. Bonded with
 ideal decoupling, drive_margin was met at tt, ss_hot and ff_cold with under
 0.01 dB, and at ss_cold on the schematic core once the decoupling was enlarged
 (the section above). On the extracted core, bonded, ss_cold still gave no
-output at 0.4 Vpp (-52.7 dBm), and at 0.6, 0.7 and 0.8 Vpp an output that did
-not settle (1.8 then -4.3 dBm, 7.90 then 8.08 dBm, 7.55 then 7.61 dBm in two
-20-period windows; carrier bench, each level from the start of the run). The
-restorer's output was high for 53 to 59% of a period at 0.4 Vpp, and the
-Schmitt trigger, whose output rises at ss_cold against its hysteresis device,
-made runts from the short low times that were left.
+output at 0.4 Vpp (-52.7 dBm), an output that did not settle at 0.6 and 0.7
+Vpp (3.14 then -4.68 dBm and 7.86 then 8.08 dBm in two 20-period windows), and
+7.56 dBm at 0.8 Vpp (carrier bench with every pad, each level from the start
+of the run). This is the design kept: in the package bench at ss_cold it gives
+7.56 dBm at 0.8 Vpp and -52.7 dBm after the fall to 0.4 Vpp, so package_pout
+and drive_margin stay open there. The restorer's output was high for 53 to 59%
+of a period at 0.4 Vpp, and the Schmitt trigger, whose output rises at ss_cold
+against its hysteresis device, made runts from the short low times that were
+left.
 
 Attempt 4 lifted the first restorer inverter's trip point with a pfet three
-times its nfet (6 um against 2 um, where it was twice). The same runs at
-ss_cold then gave RESULTS_AFTER. In the package bench, where the carrier falls
-from 0.8 to 0.4 Vpp over ten periods, the output at 0.8 Vpp is 8.57 dBm with
--40.9 dBc of second harmonic, but after the fall the amplifier stops. The
-stage's rest rises from 0.62 V at 0.8 Vpp to 0.71 V at 0.4 Vpp, and moves with
-the 50 ns time constant of the 20 kohm feedback resistor on the 2.5 pF
-coupling. While it moves, the restorer's output is high for up to 78% of a
-period, the Schmitt trigger's output stays below 0.8 V and the pulse former
-stops, and it does not start again within the 70 periods of the bench (a copy
-of the package deck with the input path's nodes saved, extracted core, before
-the supply pads of the next section were added). drive_margin and package_h2 have no
-figure at ss_cold and stay open. A restorer whose trip follows the stage's
-rest, such as a second self-biased inverter coupled through its own
-capacitor, would remove the dependence on the level. It was not built.
+times its nfet (6 um against 2 um, where it was twice). The same runs then
+gave 8.04 dBm at 0.4 Vpp and 8.57 dBm at 0.8 Vpp, each settled, while 0.6 and
+0.7 Vpp still did not settle (7.39 then 7.18 dBm and 8.26 then 7.92 dBm;
+carrier bench with every pad, extracted core). In the package bench, where the
+carrier falls from 0.8 to 0.4 Vpp over ten periods, the output at 0.8 Vpp is
+8.57 dBm with -40.9 dBc of second harmonic, but after the fall the amplifier
+stops. The mean of the common-source output, which the 20 kohm feedback
+resistor holds equal to the gate's through the 2.5 pF coupling, sits at 0.62 V
+at 0.8 Vpp and was 0.71 to 0.76 V in the 60 ns after the fall. Meanwhile the
+restorer's output is high for up to 78% of a period, the Schmitt trigger's
+output stays below 0.8 V and the pulse former stops, and it does not start
+again within the 70 periods of the bench (a copy of the package deck with the
+input path's nodes saved, extracted core, before the supply pads of the next
+section were added). A restorer whose trip follows that mean, such as a second
+self-biased inverter coupled through its own capacitor, is the next step; it
+was neither built nor run. Attempt 4 was not kept. With it, the model bench's
+drive run at ss_cold (the extracted core into a plain 90 ohm load on ideal
+supplies) did not settle: its fitted on-resistance was 9.199 then 9.252 ohm in
+its two windows, because the switch gate's width crept by about 2 ps every 25
+to 55 periods (the sign-off's model bench in a CI run on a clean clone), and
+was still moving at period 180 in a longer copy of that run. With the pfet at
+twice its nfet the model bench fits at ss_cold and agrees with the transistors
+within 0.40 dB (a run on a copy of the netlists).
+
+Two further sizes were tried at ss_cold on copies of the extracted netlist and
+the schematics with the device widths changed, and neither was kept. With the
+first restorer pfet four times its nfet (8 um), 0.6 Vpp settled at 8.61 dBm,
+but 0.4 Vpp did not (7.01 then 7.15 dBm), and a copy of the package deck with
+the 0.4 Vpp level held to 500 ns stopped ngspice at 22 ns on a timestep too
+small at vss. With the Schmitt trigger's pfets 1.5 times wider (12, 12 and 6
+um, their ratios kept) and the restorer of attempt 4, neither 0.4 Vpp (8.71
+then 8.63 dBm) nor 0.6 Vpp (-0.94 then 0.74 dBm) settled, and in that long
+copy the switch gate had no pulse from period 55 to period 104 at 0.8 Vpp and
+then pulsed in every period at 0.4 Vpp. Each size moves the level at which the
+bonded path at ss_cold fails to settle, so the restorer's trip and the
+trigger's drive are not the cause alone. With attempt 4 and 0.4 Vpp held long
+after the fall, the gate pulsed again from about period 183 but skipped pulses
+in a changing pattern to period 449, with the servo's control moving between
+0.03 and 0.47 V. The pulse former, the carrier watch and the servo at ss_cold
+with the bonded supply and ground are where the next attempt must look.
 
 Bonded runs at ff_cold
 ----------------------
@@ -465,3 +495,16 @@ Gear integration ran ff_cold but stopped the carrier bench at ss_cold at
 vdd and on en, 0.6 pF on the four vss pads, each to the board's ground) and the
 default integration, both ran, and ss_cold gave 8.567 dBm in either bench at
 0.8 Vpp.
+
+The core's sign-off on Magic's own extraction
+---------------------------------------------
+
+The core's configuration simulated pout_core on Magic's unmerged extraction,
+which with the decoupling holds 1,191 devices against the merged netlist's 97.
+In a CI run on a clean clone, its pa runs took about 15 minutes each at tt,
+ss_hot and ss_cold (10.80, 8.83 and 9.04 dBm, where the merged netlist gives
+9.00 dBm at ss_cold in a run of its own), and at ff_cold the switch threshold
+search, a DC sweep of the whole circuit, was still in gmin stepping after
+25 minutes. That run was stopped. signoff/kau_core.toml now names the merged
+netlist as the core's extraction, as the amplifier's configuration does, and
+make merged extracts through a library of its own (layout/extract.toml).

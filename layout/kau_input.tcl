@@ -10,7 +10,7 @@ set input_devices {
     xmn       nfet_01v8_lvt    {w 3 l 0.15 nf 16 viagb 100}
     xmfoot    nfet_01v8        {w 3 l 0.15 nf 8 viagb 100}
     xfirst_n  nfet_01v8        {w 1 l 0.15 nf 2 viagb 100}
-    xfirst_p  pfet_01v8        {w 3 l 0.15 nf 2 viagt 100}
+    xfirst_p  pfet_01v8        {w 2 l 0.15 nf 2 viagt 100}
     xsecond_n nfet_01v8        {w 2 l 0.15 nf 2 viagb 100}
     xsecond_p pfet_01v8        {w 4 l 0.15 nf 2 viagt 100}
 }
