@@ -42,7 +42,7 @@ picture: merged
 # the model's feed-inductance sweep with transistor checks on retuned networks, outside CI
 sweep: deps merged model
 	mkdir -p build/sweep
-	$(PYTHON) -m kaumeas.sweep | tee build/sweep/sweep.txt
+	bash -o pipefail -c '$(PYTHON) -m kaumeas.sweep | tee build/sweep/sweep.txt'
 
 # the datasheet's plots and table, from the last sign-off run and sweep plus a short set of pa runs
 plots: deps merged model
@@ -51,7 +51,7 @@ plots: deps merged model
 # the lowest working carrier level and the output across the band, bonded, outside CI
 carrier: deps merged model
 	mkdir -p build/carrier
-	$(PYTHON) -m kaumeas.levels | tee build/carrier/carrier.txt
+	bash -o pipefail -c '$(PYTHON) -m kaumeas.levels | tee build/carrier/carrier.txt'
 
 check: deps model
 	$(PYTHON) -m pytest -q tests

@@ -6,16 +6,22 @@ impedance and loaded by its next stage. The Python post script of each
 transient bench prints no figure when a window, a measure or the window
 agreement fails.
 
-The benches that drive the whole amplifier (pa, aged, keyed, startup) run on
-the drawn core in the sign-off: the netlist extracted from build/layout by
-Magic, with the parallel fingers of each device merged by
+The benches that drive the whole amplifier (pa, package, aged, keyed, startup)
+run on the drawn core in the sign-off: the netlist extracted from build/layout
+by Magic, with the parallel fingers of each device merged by
 layout/merge_fingers.py and every extracted capacitor kept (`make merged`),
-plus the load network as schematic. Rows on the switch gate read the inner net
-xdut.xcore.gate in the pa and keyed runs. The block benches (switch, driver,
-input, enable, loop, network) are design benches on the block schematics,
-because the flat extracted core has no block boundaries to drive. Their rows
-(network_h2, input_low, input_high, switch_isat, stability) are therefore
-judged on the schematic.
+plus the drawn network capacitors (kau_network) and the board model
+(circuits/kau_board.spice) with its coils, bond wires and pads. The pa, aged,
+keyed and startup benches hold the die's vdd and vss on ideal supplies; the
+package bench bonds them through benches/package.inc (vdd through 1 nH and 0.1
+ohm, vss through 0.25 nH, pads on vdd, vss and en). Rows on the switch gate
+read the inner net xdut.xcore.gate in the pa and keyed runs. The block benches
+(switch, driver, input, enable, loop, network) are design benches on the block
+schematics, because the flat extracted core has no block boundaries to drive;
+the network bench alone runs on a drawn cell, the network's capacitors as the
+sign-off extracts them, with the board model. network_h2 is therefore judged
+on that extraction, and input_low, input_high, switch_isat and stability on
+the schematics.
 
 The model bench is a command too (kaumeas/model.py). It writes its block
 decks behind the sign-off's header and netlist, each in a folder of its own
@@ -44,6 +50,16 @@ found add up to the switch's 2400 um within 0.5%.
      - extracted core
      - power, efficiency, PAE, peak, second harmonic, supply, duty, drain voltage at turn-on, gate edges and losses over two 20-cycle windows that must agree
      - 28 s (ss_cold)
+   * - package
+     - benches/package.sp with benches/package.inc
+     - extracted core, bonded
+     - output, second harmonic, drain efficiency and supply at 0.8 Vpp, output at 0.4 Vpp after the carrier falls over ten periods, drain peak and die supply ripple against the die's vss, output with the carrier stopped at its mean; each level's figures only once its two 20-period windows agree
+     - 79 s (tt)
+   * - carrier
+     - benches/carrier.sp with benches/package.inc, in benches/carrier.toml for make carrier
+     - extracted core, bonded
+     - output at one carrier level and frequency from the start of the run, once two 20-period windows agree; outside the sign-off
+     - 33 s (ss_cold, 0.8 Vpp)
    * - aged
      - kaumeas/aged.py with benches/aged.sp
      - extracted core
@@ -71,7 +87,7 @@ found add up to the switch's 2400 um within 0.5%.
      - 0.3 s
    * - network
      - benches/network.sp
-     - block schematic
+     - network capacitors extracted, board model
      - drain load and second-harmonic rejection of the load network
      - 0.2 s
    * - switch
@@ -95,16 +111,19 @@ found add up to the switch's 2400 um within 0.5%.
      - parked gate, on and onb levels, delays, static power
      - 2 s
 
-The CPU times of pa, keyed and start-up are the user time of one ngspice run
-on the merged extraction of the core, with the servo driver, timed on a copy
-of the run folder that `signoff sim` wrote at the corner given. The merged
-netlist has 85 devices against the 571 of Magic's extraction. A pa run at
+The CPU times of pa, package, carrier, keyed and start-up are the user time of
+one ngspice run on the merged extraction of the core, with the servo driver,
+timed on a copy of the run folder that `signoff sim` wrote at the corner
+given. The merged netlist had 85 devices against the 571 of Magic's extraction
+before the decoupling was drawn, and has 97 against 1,191 now. A pa run at
 ss_cold on the schematic core with the switch's extraction took 76 s unmerged
 and 32 s merged, with output power within 0.01 dB, which is why the sign-off
 simulates the merged netlist. The times of the block benches are from the
 schematic at tt; the driver bench holds three drivers with their switches over
 100 ns. The aged time was taken on the schematic before the core was drawn.
-The whole of `.ci/run` on a clean clone with an empty HOME took 891 s of wall
-time on eight cores, with the model compiled, the tests, layout, extraction
-and both sign-off runs, the model bench at four corners and its fault among
-them.
+The package and carrier times were taken on this version, with the direct
+decoupling merged into one device and each damped unit into one; the others
+were taken before the decoupling was drawn and were not taken again. The whole
+of `.ci/run` on a clean clone with an empty HOME took 1205 s of wall time on
+eight cores, with the model compiled, the tests, layout, extraction and the
+three sign-off runs, the model bench at four corners and its fault among them.

@@ -10,58 +10,74 @@ so the wide switch's own drain capacitance is part of the shunt and the
 switch's off-state peak stays under the 4.5 V limit at 1.65 V. EN parks the
 switch off.
 
-The active circuit (input stage, driver, switch and enable) is one drawn cell,
-kau_core, 404.2 by 73.4 um. The load network's coils are off the die and its
-MIM capacitors follow the coils.
+The active circuit (input stage, driver, switch, enable and supply
+decoupling) is one drawn cell, kau_core, 406.85 by 238.355 um. The load
+network's capacitors C0 and Ct are a drawn cell of their own, kau_network,
+49.22 by 28.40 um, and its coils are on the board. The section "Integration"
+gives the pads, bonding and ground that every figure here assumes.
 
 Block diagram
 -------------
 
 ::
 
-               vdd                                                    vdd_pa
-                |                                                        |
-   rfin ---||--[inv]--+--[schmitt]--[pulse]--[taper]--+ gate            Lf 5.25 nH
-           Cc    |    |  kau_driver                   |                  |
-                Rf    |                               |  [M1] ===+====== drain --C0--L0--+--Lm-- rfout
-                 +----+  kau_input                    |   |  Csh                  Lt       (50 ohm)
-   en ---[kau_enable]--- on ---> input, driver; clamp on gate                          Ct
-                                                          vss                          vss
-   |<--------------------------- kau_core (drawn) ---------------->|<---- kau_network ---->|
+                               vdd                                     vdd_pa (board)
+                                |                                        |
+   rfin ==||--[cs]--[inv]-[inv]--[schmitt]--[pulse]--[taper]--+          Lf
+          Cc  |  kau_input          kau_driver                | gate     |
+              Rf                                              +--[M1]-- drain --C0-- resonator ==Ls== match ==Lm== rfout (50 ohm)
+          vss_quiet (own pad)                                      |     |  Csh                          |
+   en ---[kau_enable]--- on: input, driver, clamp on gate         vss   vss                              Lt
+   decoupling 400 pF from vdd to vss                                                     trap_ground --Ct-- trap
+                                                                             (own pad)
 
-The carrier is squared by an AC-coupled inverter biased at its own trip point
-through a feedback resistor. A Schmitt trigger restores the level, and the
-pulse former makes one pulse from each rising edge: the squared carrier ANDed
-with a delayed complement of itself, the delay a poly resistor charging a MIM
-capacitor. A charge pump that senses the switch gate sets the delay's
-charging current, so the duty follows the switch gate itself. A five-stage
-taper drives the 2.4 mm thick-oxide switch (M1). Because the pulse former
-answers only to rising edges, a stopped carrier, EN just raised or a supply
-ramp always leaves the gate low, and the switch is never held on across the
-feed coil.
+   -- on the die (kau_core, kau_network)   == Lf Ls Lt Lm on the board, bond wires counted in (kau_board)
 
-The load network (kau_network) has the feed coil Lf, a series resonator C0
-and L0 of loaded Q 2, a trap Lt and Ct at 1.8 GHz as the shunt arm of an
-L-match, and the match's series coil Lm. Each coil is a lumped model with the
-series loss for Q 15 at 900 MHz.
+The carrier, through its bond wire, drives an AC-coupled common-source stage
+biased at its own trip point through a feedback resistor. Its low-threshold
+device returns on a quiet ground (vss_quiet) with a pad and wire of its own,
+so the ground bounce of the die's vss does not reach the input, and its load
+resistor goes to the die's vdd. Two inverters square its output, a Schmitt
+trigger restores the level, and the pulse former makes one pulse from each
+rising edge: the squared carrier ANDed with a delayed complement of itself,
+the delay a poly resistor charging a MIM capacitor. A charge pump that senses
+the switch gate sets the delay's charging current, so the duty follows the
+switch gate itself. A five-stage taper drives the 2.4 mm thick-oxide switch
+(M1). Because the pulse former answers only to rising edges, a stopped
+carrier, EN just raised or a supply ramp always leaves the gate low, and the
+switch is never held on across the feed coil.
+
+The load network has the feed coil Lf, a series resonator C0 and Ls of loaded
+Q 2, a trap Lt and Ct at 1.8 GHz as the shunt arm of an L-match, and the
+match's series coil Lm. C0 and Ct are MIM capacitors on the die
+(kau_network); the coils are on the board (kau_board), each a lumped model
+with the series loss for Q 15 at 900 MHz on its whole inductance, the 1 nH
+bond wire to its pad counted in. Ct returns to the board's ground on its own
+pad and wire (trap_ground), never through the die's vss. The core holds
+400 pF of decoupling between vdd and vss, half of it directly and half
+behind 1.5 ohm.
 
 Pins
 ----
 
-========  =========  ==============================================================
-pin       direction  function
-========  =========  ==============================================================
-rfin      input      carrier, 900 MHz, 0.8 Vpp open circuit behind 50 ohm, AC-coupled
-rfout     output     into 50 ohm
-en        input      high transmits, low parks the switch; CMOS level, driven through 1 kohm
-vdd       supply     input stage, driver and enable
-vdd_pa    supply     feed coil, at the same voltage as vdd, separate for efficiency
-vss       ground     sources, shunt MIM bottom plate, guard ring and substrate
-========  =========  ==============================================================
+==========  =========  ==============================================================
+pin         direction  function
+==========  =========  ==============================================================
+rfin        input      carrier, 900 MHz, 0.8 Vpp open circuit behind 50 ohm, AC-coupled
+rfout       output     into 50 ohm
+en          input      high transmits, low parks the switch; CMOS level, driven through 1 kohm
+vdd         supply     input stage, driver and enable, bonded through one wire
+vdd_pa      supply     feed coil on the board, at the same voltage as vdd, separate for efficiency
+vss         ground     the die's ground: sources, shunt MIM, decoupling, guard rings and substrate,
+                       bonded through four wires
+ground      ground     the board's ground: carrier source, load, trap and quiet ground return to it
+==========  =========  ==============================================================
 
-The drawn core kau_core has the pins rfin, en, drain, vdd and vss. Its drain
-pin joins the switch drain and the shunt MIM to the feed coil and the series
-resonator.
+These are the pins of the top kauswitchamp, which holds the board model, so
+rfin, rfout, vdd_pa and ground are board nodes. The drawn core kau_core has
+the pins rfin, en, drain, vdd, vss and vss_quiet, and kau_network the pins
+drain, resonator, trap and trap_ground. Their pads are listed in the section
+"Integration".
 
 Operating conditions
 --------------------
@@ -78,7 +94,8 @@ load                             50 ohm
 
 The sign-off corners are tt (1.5 V, 27 C), ss_hot (1.35 V, 125 C, resistors
 and capacitors high), ss_cold (1.35 V, -40 C, high) and ff_cold (1.65 V,
--40 C, low). The peak rows run at 1.65 V at every corner.
+-40 C, low). The peak rows run at 1.65 V at every corner. The lowest carrier level
+that each corner takes, bonded, is in the section "Integration".
 
 Electrical characteristics
 --------------------------
@@ -87,52 +104,184 @@ The table holds every row of the sign-off with its value at each corner, from
 the run of `signoff run signoff/kauswitchamp.toml` on this version (the table
 is written by `make plots` from that run's values). The amplifier's rows ran
 on the drawn core, extracted by Magic with its parallel fingers merged and
-every capacitor kept, with the load network as its schematic. The block rows
-ran on the block schematics. The model row compares the Verilog-A model, fitted
+every capacitor kept, and on the drawn network capacitors as extracted, with
+the board model's coils, wires and pads. The pa, aged, keyed, startup and
+model benches hold the die's vdd and vss on ideal supplies; the package rows
+bond them as the section "Integration" describes. The block rows ran on the
+block schematics. The model row compares the Verilog-A model, fitted
 at each corner from block runs, with a pa run on the extracted core at the
 same corner. Rows with a range ran ten fixed-seed mismatch samples at tt.
 
 .. include:: characteristics.rst
 
-Two rows are missed. switch_isat, the switch's saturation current at a gate of
-1.35 V at the slow corners, is 83.6 mA at ss_hot against the 105 mA that the
-architecture asked as a margin over the switch's peak current. Three larger
-switches met it but cost output power at the slow corners and 1.8 to 2.6
-points of PAE at tt, so the drawn switch stays at 2.4 mm (Design failures,
-"Switch saturation current at the slow corners"). The PAE stretch of 40% is
-missed at 31.1%, as the architecture's budget of 36% foresaw. The model's aged
-stretch (0.4 dB) is met.
+Three rows and a stretch row are missed. switch_isat, the switch's saturation
+current at a gate of 1.35 V at the slow corners, is 83.6 mA at ss_hot against
+the 105 mA that the architecture asked as a margin over the switch's peak
+current. Three larger switches met it but cost output power at the slow
+corners and 1.8 to 2.6 points of PAE at tt, so the drawn switch stays at 2.4
+mm (Design failures, "Switch saturation current at the slow corners").
+package_pout and drive_margin are missed at ss_cold, where the bonded
+amplifier gives 7.56 dBm at 0.8 Vpp and stops at 0.4 Vpp (section
+"Integration"). The PAE stretch of 40% is missed at 30.3%, as the
+architecture's budget of 36% foresaw. The model's aged stretch (0.4 dB) is met
+at 0.33 dB.
+
+Integration
+-----------
+
+Every figure in this datasheet assumes the die bonded on the board as below.
+The board model is circuits/kau_board.spice; the supply, ground and enable
+wires are in benches/package.inc.
+
+.. list-table:: Pads of the die
+   :header-rows: 1
+
+   * - pad
+     - cell pin
+     - bonded to
+     - wire
+     - pad capacitance
+   * - rfin
+     - kau_core rfin
+     - the carrier source, 50 ohm on the board
+     - 1 nH and 0.1 ohm
+     - 0.15 pF
+   * - vss_quiet
+     - kau_core vss_quiet
+     - the board's ground, carrying the input device's current alone
+     - 1 nH and 0.1 ohm
+     - 0.15 pF
+   * - en
+     - kau_core en
+     - the host's logic on the die's vss, through 1 kohm
+     - none modelled
+     - 0.15 pF
+   * - vdd
+     - kau_core vdd
+     - the board's supply
+     - 1 nH and 0.1 ohm
+     - 0.15 pF
+   * - vss, four pads
+     - kau_core vss
+     - the paddle and the board's ground
+     - four wires, 0.25 nH together
+     - 0.6 pF
+   * - drain
+     - kau_core and kau_network drain
+     - the feed coil to vdd_pa
+     - 1 nH, part of the 5.25 nH feed
+     - 0.15 pF
+   * - resonator
+     - kau_network resonator
+     - the series coil
+     - 1 nH, part of the 31.8 nH coil
+     - 0.15 pF
+   * - trap
+     - kau_network trap
+     - the trap coil from the match node
+     - 1 nH, part of the 7 nH trap coil
+     - 0.15 pF
+   * - trap_ground
+     - kau_network trap_ground
+     - the board's ground, never the die's vss
+     - 1 nH and 0.1 ohm, in series with Ct
+     - 0.15 pF
+
+Every pad's capacitance goes to the board's ground. vdd_pa is a board node,
+decoupled on the board, and ideal in every bench. The pa, aged, keyed,
+startup and model benches hold the die's vdd and vss on ideal supplies, with
+the die's vss as the board's ground; the package and carrier benches add the
+vdd, vss and en wires and pads above. The coils have Q 15 at 900 MHz on their
+whole inductance, the match coil (2.28 nH) is on the board alone.
+
+The core decouples its own supply with 400 pF between vdd and vss: 201 pF of
+nfet_01v8 capacitance straight across it and 201 pF behind 1.5 ohm (four
+units of 6 ohm each as modelled). Each switch turn-on draws 8 to 10 pC from
+vdd in under 100 ps, about ten times what the 1 nH wire delivers in that time,
+and the damped half stops the bank's ring with the wire (Design failures,
+"Ripple on the bonded die's supply").
+
+The package rows of the sign-off run (package bench, extracted core and
+network, bonded as above; the peak at 1.65 V):
+
+=================  ================  ========  ========  ========  ========
+row                limit             tt        ss_hot    ss_cold   ff_cold
+=================  ================  ========  ========  ========  ========
+package_pout       at least 8 dBm    10.55     8.65      7.56      11.96
+package_h2         at most -30 dBc   -47.1     -40.8     -42.1     -41.0
+package_peak       at most 4.5 V     3.96      3.82      3.87      4.07
+package_ripple     at most 100 mV    37.5      36.7      34.5      45.0
+drive_margin       at most 1 dB      0.01      0.13      60.3      -0.00
+package_stopped    at most -40 dBm   -218.6    -221.8    -244.0    -202.7
+=================  ================  ========  ========  ========  ========
+
+Bonded, the output falls by 0.33 dB at tt, 0.29 dB at ss_hot, 0.82 dB at
+ss_cold and 0.34 dB at ff_cold against the pa run on ideal supplies. At
+ss_cold the amplifier gives 7.56 dBm at 0.8 Vpp, under the 8 dBm row, and
+after the carrier falls to 0.4 Vpp it stops (-52.7 dBm), so package_pout and
+drive_margin are missed there; the package_h2 figure at ss_cold is that of
+the 0.8 Vpp carrier. Four attempts at the input path and two further sizes are
+in Design failures, "Drive margin at ss_cold". With the carrier stopped at its
+mean the output is below -200 dBm at every corner, so the ground bounce does
+not keep the amplifier running.
+
+The lowest carrier level and the output across the band come from `make
+carrier` on this version (benches/carrier.toml, outside CI): the bonded
+amplifier on the extracted core and network, each level and frequency from
+the start of a run, output in dBm once two 20-period windows agree. The
+lowest level is the lowest one whose output, and that of every level above
+it, is within 1 dB of the output at 0.8 Vpp; the levels are in Vpp open
+circuit behind 50 ohm, and the band runs are at 0.8 Vpp.
+
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+corner   lowest  0.15    0.2     0.25    0.3     0.35    0.4     0.5     0.6     0.8     863 MHz  900 MHz  928 MHz
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+tt       0.15    10.52   10.52   10.52   10.53   10.53   10.53   10.54   10.54   10.55   10.78    10.55    10.16
+ss_hot   0.15    8.46    8.46    8.46    8.48    8.50    8.53    8.57    8.61    8.65    9.02     8.65     8.18
+ss_cold  0.8     -56.86  -54.94  -53.80  -53.22  -52.84  -52.68  -       -       7.56    -        7.56     -
+ff_cold  0.3     11.96   11.96   -       11.96   11.96   11.96   11.96   11.96   11.96   11.92    11.96    11.81
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
+
+A dash is a run that gave no figure. At ss_cold the output did not settle at
+0.5 and 0.6 Vpp (7.80 then 3.07 dBm, 3.14 then -4.68 dBm), at 863 MHz
+(8.32 then 8.40 dBm) or at 928 MHz (4.52 then -0.62 dBm), and from 0.15 to
+0.4 Vpp the amplifier gives no output, so at ss_cold it works at 0.8 Vpp and
+900 MHz alone. At ff_cold the run at 0.25 Vpp stopped ngspice at 44 ns on a
+timestep too small at vdd_wire, a failed simulation rather than a circuit
+result, and the lowest level counts from the top, so it stands at 0.3 Vpp
+although 0.15 and 0.2 Vpp give 11.96 dBm.
 
 Typical characteristics
 -----------------------
 
 .. figure:: waveforms.png
 
-   Drain and switch gate at tt, 1.5 V, 27 C, on the extracted core.
+   Drain and switch gate at tt, 1.5 V, 27 C, on the extracted core and
+   network (make plots).
 
 .. figure:: supply_temperature.png
 
    Output power and drain efficiency at tt over supply (27 C) and over
-   temperature (1.5 V), transistors on the extracted core and the model
-   fitted at tt.
+   temperature (1.5 V), transistors on the extracted core and network and the
+   model fitted at tt (make plots).
 
-In the sign-off's pa run at tt on the extracted core, the switch turns on with
-the drain at 0.66 V, after the gate has lifted it from its 0.35 V minimum
-through the gate-drain capacitance. The drain peaks at 3.62 V at 1.5 V.
+In the sign-off's pa run at tt on the extracted core and network, the switch
+turns on with the drain at 0.54 V, and the drain peaks at 3.59 V at 1.5 V.
 
 EN timing and start-up
 ----------------------
 
 EN raised with the carrier running brings the output within 1 dB of its
-settled level in 42 ns at tt, 57 ns at ss_hot, 70 ns at ss_cold and 31 ns at
-ff_cold (startup bench, extracted core; the row allows 1000 ns).
+settled level in 41 ns at tt, 47 ns at ss_hot, 33 ns at ss_cold and 33 ns at
+ff_cold (startup bench, extracted core and network, sign-off run; the row
+allows 1000 ns).
 
 With EN low the enable clamp holds the switch gate below 0.01 mV and the
-output is below -138 dBm at every corner with the carrier running (keyed
-bench, extracted core, sign-off run). EN edges, a carrier stopped high or low and a supply ramp with EN high
-never hold the switch on: the drain stays under 4.27 V at 1.65 V through the
-whole sequence (peak_edges), and with the carrier stopped the gate rests
-below 0.01 mV (driver_static).
+output is below -135 dBm at every corner with the carrier running (keyed
+bench, extracted core and network, sign-off run). EN edges, a carrier stopped high or low
+and a supply ramp with EN high never hold the switch on: the drain stays under
+4.13 V at 1.65 V through the whole sequence (peak_edges), and with the carrier
+stopped the gate rests below 0.01 mV (driver_static).
 
 Aged operation
 --------------
@@ -140,9 +289,9 @@ Aged operation
 The aged bench repeats ss_hot (1.35 V, 125 C) with every switch device's
 threshold raised 2.5% through the kit's own threshold parameter and its
 mobility cut so that saturation current falls 9% in all, both measured on a
-copy of one switch group before the amplifier runs. Output power falls by
-0.29 dB on the extracted core against the 0.8 dB limit. The model, with the
-on-resistance of the aged switch copy, gives 0.39 dB at ss_hot against its
+copy of one switch group before the amplifier runs. Output power falls by 0.24
+dB on the extracted core and network against the 0.8 dB limit. The model, with
+the on-resistance of the aged switch copy, gives 0.33 dB at ss_hot against its
 0.4 dB stretch.
 
 Model
@@ -174,7 +323,8 @@ each corner from block runs alone:
 =====================  ==========================================================
 parameter              run
 =====================  ==========================================================
-feed coil, load,       load network schematic, AC at 900 MHz, driven at the drain
+feed coil, load,       network capacitors as extracted with the board model, AC
+                       at 900 MHz, driven at the drain
 series reactance,
 network gain
 shunt capacitance      extracted core with EN low, AC at the drain biased at vdd
@@ -187,21 +337,20 @@ temperature exponent   calibrated on a copy, and at 27 and 77 C
 driver power           the same plain-load run, vdd supply
 =====================  ==========================================================
 
-It then runs the transistor pa bench at the same corner and prints err_db,
-the absolute difference in output power. In the sign-off run it agrees within
-0.35 dB at tt, 0.20 dB at ss_hot, 0.21 dB at ss_cold and 0.26 dB at ff_cold,
-above the transistors except at ss_cold. The model's drain efficiency is 1.7
-points above the transistors' at tt and 1.9 at ff_cold, 0.5 below at ss_hot
-and 4.6 below at ss_cold, where the fitted on-resistance (9.8 ohm) carries the
-switch's weak gate drive. The
-model leaves out the gate's charge through the gate-drain capacitance, about
-2 pC an edge, which lifts the drain by 0.4 V at turn-on and was worth about
-0.2 dB at tt in a scratch calculation.
+It then runs the transistor pa bench at the same corner and prints err_db, the
+absolute difference in output power. In the sign-off run it agrees within 0.29
+dB at tt, 0.16 dB at ss_hot, 0.40 dB at ss_cold and 0.16 dB at ff_cold, above
+the transistors except at ss_cold. The model's drain efficiency is 1.0 point
+above the transistors' at tt and 0.9 at ff_cold, 1.0 below at ss_hot and 5.7
+below at ss_cold, where the fitted on-resistance (10.2 ohm) carries the
+switch's weak gate drive. The model leaves out the gate's charge through the
+gate-drain capacitance, about 2 pC an edge, which lifts the drain by 0.4 V at
+turn-on and was worth about 0.2 dB at tt in a scratch calculation.
 
-The planted circuit fault feed_coil_decimal_slip writes the feed coil as
-52.5 nH. The model, refitted from the faulty network, puts the turn-on at the
-drain's peak and misses the transistors by 0.65 dB at tt, so the sign-off's
-model row fails.
+The planted circuit fault feed_coil_decimal_slip writes the board's feed coil
+as 42.5 nH for 4.25 nH (43.5 nH with its bond wire for 5.25 nH). The model,
+refitted from the faulty network, misses the transistors by 0.69 dB at tt and
+by 0.69 to 0.91 dB over the corners, so the sign-off's model row fails.
 
 Feed-inductance sweep
 ---------------------
@@ -216,7 +365,7 @@ Feed-inductance sweep
 4.5 nH to 250 nH. The results and the three transistor checks are in
 the document "Feed-inductance sweep". At a fixed design duty the peak
 hardly depends on the feed, while the tuned shunt falls from 5.3 pF to 0.6 pF
-and output power from 11.0 to 3.2 dBm toward a choke.
+and output power from 11.0 to 3.1 dBm toward a choke.
 
 Design values
 -------------
@@ -224,27 +373,42 @@ Design values
 ================================  ===========================================  ==================================================
 quantity                          value                                        reason
 ================================  ===========================================  ==================================================
-feed inductance                   5.25 nH, Q 15 (1.98 ohm)                     w Lf / R = 0.34 and q = 1.1 with the shunt; within 0.1 dB of the sweep's most power, clear of the end of the tuned family near 4.3 nH
-drain load                        87.9 + j16.0 ohm at 900 MHz                  P R / vdd^2 = 0.91 gives 18.9 mW at 1.35 V before the network's 19% loss and the switch's, enough for 8 dBm at the slow corners; a lower load raises the switch current past what 2.4 mm carries there
-shunt at the drain                4.58 pF at 1.5 V (model bench's parked       w C R = 2.27; a choke-fed design would allow 0.36 pF, less than the switch alone
-                                  run, extracted core, tt): switch 1.19 pF
-                                  (switch bench, schematic), MIM 3.04 pF
-                                  (two 27.4 um units), drain wiring 0.36 pF
+feed inductance                   5.25 nH, Q 15 (1.98 ohm), its 1 nH bond      w Lf / R = 0.34 and q = 1.1 with the shunt; within 0.1 dB of the sweep's most power, clear of the end of the tuned family near 4.3 nH
+                                  wire counted in
+drain load                        87.95 + j21.5 ohm at 900 MHz on the drawn    P R / vdd^2 = 0.91 gives 18.9 mW at 1.35 V before the network's 19% loss and the switch's, enough for 8 dBm at the slow corners; a lower load raises the switch current past what 2.4 mm carries there
+                                  capacitors, extracted (network bench, tt);
+                                  88.0 + j15.2 ohm on their schematic
+shunt at the drain                4.73 pF at 1.5 V (model bench, tt): 4.58 pF  w C R = 2.35; a choke-fed design would allow 0.36 pF, less than the switch alone
+                                  from the extracted core with EN low and
+                                  0.15 pF from the drain pad
 on-duty                           0.30 at the switch threshold at tt, 0.28     the tuned network's peak moves only between 2.56 and 2.68 vdd for duties of 0.2 to 0.4
                                   to 0.35 over the corners
 switch                            nfet_g5v0d10v5, 2.4 mm in 96 fingers of      saturation current at the slow corners, poly delay of about 8 ps a finger contacted at both ends
                                   25 um, L 0.5 um
-second-harmonic trap              6.21 nH and 1.24 pF at 1.8 GHz               the match's shunt arm, -30 dBc with margin at ff_cold
+series resonator                  31.8 nH, Q 15 (12.0 ohm), its 1 nH wire      loaded Q 2 at the drain load; C0 is 0.11 pF below the unpadded 1.10 pF because the resonator pad lifts the node behind it
+                                  counted in, and C0 0.99 pF (22 um MIM)
+second-harmonic trap              7 nH coil, Q 15 (2.64 ohm), its wire         1.8 GHz with the trap and ground pads; the match's shunt arm, -30 dBc with margin at ff_cold; its own ground keeps the die's bounce off the match node
+                                  counted in, Ct 0.86 pF (20.5 um MIM) and a
+                                  1 nH ground wire of its own
+match coil                        2.28 nH, Q 15 (0.86 ohm), on the board       with the trap's capacitive arm at 900 MHz, brings 50 ohm to the drain load with the pads counted
+                                  alone
+pads                              0.15 pF each to the board's ground, 0.6 pF   the bonding of the architecture's section "The amplifier as it is bonded"
+                                  on the four vss pads
+decoupling                        400 pF between vdd and vss: 201 pF direct,   8 to 10 pC a switch turn-on in under 100 ps against under 1 pC through the 1 nH wire; the damped half stops the ring with the wire
+                                  201 pF behind 1.5 ohm
+input stage                       nfet_01v8_lvt 48 um common-source stage      gain ahead of the Schmitt trigger without the ground bounce at its source; see section "Integration" for the drive margin it reaches
+                                  on vss_quiet, res_high_po load (1.41 by 5
+                                  um), 20 kohm feedback, 2.5 pF coupling
 ================================  ===========================================  ==================================================
 
-The shunt sits 0.38 pF below the value that the sweep tunes for 5.25 nH at a
-duty of 0.3 (4.96 pF), because the drawn drain wiring came out at 0.36 pF
-against the 0.6 pF estimated in the schematic. Adding it back would bring the
-drain at turn-on nearer zero, but 0.45 pF more shunt cost about 0.5 dB of
-output power at tt in a scratch calculation of the same class-E analysis
-(switch fitted from the small-signal on-resistance, not a committed run), and
-ss_cold has only 0.57 dB over its 8 dBm limit in the sign-off run.
-The design keeps the smaller shunt.
+The shunt, with the drain pad, sits 0.23 pF below the value that the sweep
+tunes for 5.25 nH at a duty of 0.3 (4.96 pF), because the drawn drain wiring
+came out at 0.36 pF against the 0.6 pF estimated in the schematic. Adding it
+back would bring the drain at turn-on nearer zero, but 0.45 pF more shunt cost
+about 0.5 dB of output power at tt in a scratch calculation of the same
+class-E analysis (switch fitted from the small-signal on-resistance, not a
+committed run), and ss_cold has only 0.37 dB over its 8 dBm limit in the sign-
+off run. The design keeps the smaller shunt.
 
 Layout and area
 ---------------
@@ -253,10 +417,25 @@ Layout and area
 
    kau_core as drawn by layout/kau_core.tcl.
 
-kau_core measures 404.2 by 73.4 um (29,687 um2). The switch is eight groups
-of twelve 25 um fingers placed symmetrically about one drain bus, inside a
-p+ guard ring, with the shunt MIM on the drain bus and the driver's last stage
-beside it feeding the gate bus from its middle. The layout passes DRC and
-netgen LVS in `signoff run signoff/kau_core.toml`, whose row pout_core gives
-the output power on Magic's unmerged extraction. The layout notes, with the
-finger gate-resistance calculation, are kept beside the layout script.
+kau_core measures 406.85 by 238.355 um (96,975 um2, the area figure of the
+sign-off run of signoff/kau_core.toml), most of it the decoupling. The switch
+is eight groups of twelve 25 um fingers placed symmetrically about one drain
+bus, inside a p+ guard ring, with the shunt MIM on the drain bus and the
+driver's last stage beside it feeding the gate bus from its middle. The
+decoupling fills a band north of the input stage and the driver: four rows of
+nfet_01v8 capacitors (20 by 4 um fingers) straight across the supply and four
+behind their res_generic_po resistors, joined on a metal4 plane that drops
+onto the switch's source plate. The layout passes DRC and netgen LVS in
+`signoff run signoff/kau_core.toml`, whose row pout_core gives the output power
+on the same merged extraction that the amplifier's rows simulate.
+
+kau_network, drawn by layout/kau_network.tcl, measures 49.22 by 28.40 um
+(1,397.8 um2, the area figure of the sign-off run of
+signoff/kau_network.toml). It holds C0 (a 22 um cap_mim_m3_1 unit, 0.99 pF)
+and Ct (20.5 um, 0.86 pF) side by side, each with its bottom plate on a
+metal3 pin at the south edge and its top plate on a metal4 pin at the north
+edge. It passes DRC and LVS in that run, and its network bench gives
+trap_rejection on its extraction with the board model.
+
+The layout notes, with the finger gate-resistance calculation, are kept beside
+the layout script.

@@ -9,87 +9,119 @@ keeps the switch's off-state peak near 2.5 vdd instead of 3.56 vdd and lets
 the wide switch's own drain capacitance be part of the shunt.
 
 ```
-            vdd                                                   vdd_pa
-             |                                                       |
-rfin ---||--[inv]--+--[schmitt]--[pulse]--[taper]--+ gate           Lf
-        Cc    |    |  kau_driver                   |                 |
-             Rf    |                               |  [M1] ===+====== drain --C0--L0--+--Lm-- rfout (50 ohm)
-              +----+  kau_input                   |   |  Csh                   Lt
-en ---[kau_enable]--- on ---> input, driver; clamp on gate                        Ct
-                                                      vss                         vss
+                            vdd                                     vdd_pa (board)
+                             |                                        |
+rfin ==||--[cs]--[inv]-[inv]--[schmitt]--[pulse]--[taper]--+          Lf
+       Cc  |  kau_input          kau_driver                | gate     |
+           Rf                                              +--[M1]-- drain --C0-- resonator ==Ls== match ==Lm== rfout (50 ohm)
+       vss_quiet (own pad)                                      |     |  Csh                          |
+en ---[kau_enable]--- on: input, driver, clamp on gate         vss   vss                              Lt
+decoupling 400 pF from vdd to vss                                                     trap_ground --Ct-- trap
+                                                                          (own pad)
+
+-- on the die (kau_core, kau_network)   == Lf Ls Lt Lm on the board, bond wires counted in (kau_board)
 ```
 
-The carrier from a 50 ohm source is squared by an AC-coupled self-biased
-inverter. A Schmitt trigger restores its level, and the pulse former makes one
-pulse from each rising edge (the squared carrier ANDed with a poly resistor
-and MIM capacitor delay of its complement). A charge pump that senses the
-switch gate sets the ramp's charging current, so the duty follows the switch
-gate itself rather than the gate delays. A five-stage taper drives the
-2.4 mm thick-oxide switch. The load network has a series resonator of loaded
-Q 2, a 1.8 GHz trap as the shunt arm of an L-match, and a series coil to
-50 ohm. EN parks the switch with a clamp on its gate.
+The carrier from a 50 ohm source arrives through its bond wire and is
+amplified by an AC-coupled, self-biased common-source stage whose device
+returns on a quiet ground of its own pad and wire. Two inverters square it,
+a Schmitt trigger restores its level, and the pulse former makes one pulse
+from each rising edge (the squared carrier ANDed with a poly resistor and MIM
+capacitor delay of its complement). A charge pump that senses the switch gate
+sets the ramp's charging current, so the duty follows the switch gate itself
+rather than the gate delays. A five-stage taper drives the 2.4 mm
+thick-oxide switch. EN parks the switch with a clamp on its gate. The core
+carries 400 pF of its own decoupling between vdd and vss, half of it behind
+1.5 ohm to damp the supply wire's ring. The load network has a series
+resonator of loaded Q 2, a 1.8 GHz trap as the shunt arm of an L-match, and a
+series coil to 50 ohm. Its capacitors C0 and Ct are drawn on the die
+(kau_network); its coils are on the board, each counting its 1 nH bond wire,
+and the trap returns on a pad and wire of its own (kau_board, with 0.15 pF on
+every pad). The top kauswitchamp joins kau_core, kau_network and kau_board.
 
 ## Results
 
 The figures below are from the sign-off runs of `.ci/run` on a clean clone of
 this version's circuits, layout and benches (`signoff run` on
-signoff/kauswitchamp.toml and signoff/kau_core.toml), taken before this table
-was written. The rows that drive the whole amplifier ran on the drawn core,
-extracted by Magic with its parallel fingers merged (`make merged`), with the
-load network, which is off the die, as its schematic; the sign-off's table
-labels these rows "schematic" because of that network cell, and the run
-folders' netlists hold the extracted core. The block rows ran on the block
-schematics. The worst corner is given. Peak rows run at 1.65 V.
+signoff/kauswitchamp.toml, signoff/kau_core.toml and signoff/kau_network.toml),
+taken before this table was written. The rows that drive the whole amplifier
+ran on the drawn core, extracted by Magic with its parallel fingers merged
+(`make merged`), and on the drawn network capacitors as the sign-off extracts
+them, with the board model's coils, bond wires and pads
+(circuits/kau_board.spice). The sign-off labels these rows "configured", its
+label for a run in which every cell with a layout ran on its extraction. The
+block rows ran on the block schematics, and the sign-off labels them
+"schematic"; so does it the model rows, because the model bench fits from the
+switch's schematic. The pa, aged, keyed, startup and model benches hold the
+die's vdd and vss on ideal supplies; the package rows bond them
+(benches/package.inc). The worst corner is given. Peak rows run at 1.65 V.
 
-| row | limit | worst value | corner | netlist |
+| row | limit | worst value | corner | netlist, as the sign-off labels it |
 |---|---|---|---|---|
-| pout | at least 8 dBm | 8.57 dBm | ss_cold | extracted core |
-| drain_eff | at least 35% | 49.4% | ss_hot | extracted core |
-| pae | at least 28% at tt | 31.1% | tt | extracted core |
-| peak | at most 4.5 V, mismatch at tt | 4.12 V | tt, sample 7 of 10 | extracted core |
-| peak_corners | at most 4.5 V | 4.25 V | ff_cold | extracted core |
-| peak_edges | at most 4.5 V | 4.27 V | ff_cold | extracted core |
-| h2 | at most -30 dBc | -37.3 dBc | ff_cold | extracted core |
-| aged_loss | at most 0.8 dB at ss_hot | 0.29 dB | ss_hot | extracted core |
-| supply | at most 50 mW at tt | 39.7 mW | tt | extracted core |
-| function_tt | at least 10 dBm at tt | 10.93 dBm | tt | extracted core |
-| keyed_off | at most -40 dBm | -138.7 dBm | ss_hot | extracted core |
-| startup | at most 1000 ns | 70.0 ns | ss_cold | extracted core |
-| stability | at least 45 deg | 90.6 deg | ss_cold | input stage schematic |
-| model | at most 0.5 dB | 0.35 dB | tt | model against extracted core |
-| pae_stretch (stretch) | at least 40% at tt | 31.1%, missed | tt | extracted core |
-| model_aged (stretch) | at most 0.4 dB at ss_hot | 0.39 dB, met | ss_hot | model |
+| pout | at least 8 dBm | 8.37 dBm | ss_cold | configured: extracted core and network |
+| drain_eff | at least 35% | 48.4% | ss_cold | configured: extracted core and network |
+| pae | at least 28% at tt | 30.3% | tt | configured: extracted core and network |
+| peak | at most 4.5 V, mismatch at tt | 4.10 V | tt, sample 2 of 10 | configured: extracted core and network |
+| peak_corners | at most 4.5 V | 4.12 V | ff_cold | configured: extracted core and network |
+| peak_edges | at most 4.5 V | 4.13 V | ff_cold | configured: extracted core and network |
+| h2 | at most -30 dBc | -39.0 dBc | ss_cold | configured: extracted core and network |
+| aged_loss | at most 0.8 dB at ss_hot | 0.24 dB | ss_hot | configured: extracted core and network |
+| supply | at most 50 mW at tt | 40.2 mW | tt | configured: extracted core and network |
+| function_tt | at least 10 dBm at tt | 10.88 dBm | tt | configured: extracted core and network |
+| keyed_off | at most -40 dBm | -135.4 dBm | ss_cold | configured: extracted core and network |
+| startup | at most 1000 ns | 46.7 ns | ss_hot | configured: extracted core and network |
+| stability | at least 45 deg | 100.3 deg | ss_cold | schematic: input stage |
+| model | at most 0.5 dB | 0.40 dB | ss_cold | schematic: model fitted from block runs, against the extracted core and network |
+| pae_stretch (stretch) | at least 40% at tt | 30.3%, missed | tt | configured: extracted core and network |
+| model_aged (stretch) | at most 0.4 dB at ss_hot | 0.33 dB, met | ss_hot | schematic: model |
 
-Output power by corner (pa, extracted core): 10.93 dBm at tt, 8.96 at
-ss_hot, 8.57 at ss_cold and 12.50 at ff_cold, with duties at the switch
-threshold of 0.30, 0.35, 0.32 and 0.28 and the drain at 0.66, 0.64, 0.68 and
-0.88 V when the switch turns on.
+Output power by corner (pa, extracted core and network, ideal supplies):
+10.88 dBm at tt, 8.94 at ss_hot, 8.37 at ss_cold and 12.30 at ff_cold.
 
 Rows of the project's own configuration, from the same run:
 
-| row | limit | worst value | corner | netlist |
+| row | limit | worst value | corner | netlist, as the sign-off labels it |
 |---|---|---|---|---|
-| gate_stopped | at most 50 mV, mismatch at tt | 0.0001 mV | tt | extracted core |
-| gate_fall_tt | at most 60 ps at tt | 57.9 ps | tt | extracted core |
-| gate_fall_slow | at most 100 ps at ss | 82.6 ps | ss_cold | extracted core |
-| driver_static | at most 50 mV | 0.003 mV | ss_hot | extracted core |
-| parked_gate | at most 50 mV | 0.005 mV | ss_hot | extracted core |
-| network_h2 | at least 10 dB | 29.5 dB | ff_cold | network schematic |
-| input_low | at most 0.135 V | 0.006 V | ss_hot | input stage schematic |
-| input_high | at least 1.215 V | 1.340 V | ss_cold | input stage schematic |
-| switch_isat | at least 105 mA at ss | 83.6 mA, missed | ss_hot | switch schematic |
+| gate_stopped | at most 50 mV, mismatch at tt | 0.0001 mV | tt | configured: extracted core and network |
+| gate_fall_tt | at most 60 ps at tt | 57.6 ps | tt | configured: extracted core and network |
+| gate_fall_slow | at most 100 ps at ss | 82.2 ps | ss_cold | configured: extracted core and network |
+| driver_static | at most 50 mV | 0.003 mV | ss_hot | configured: extracted core and network |
+| parked_gate | at most 50 mV | 0.005 mV | ss_hot | configured: extracted core and network |
+| network_h2 | at least 10 dB | 27.6 dB | ss_hot | configured: network capacitors extracted, board model |
+| input_low | at most 0.135 V | 0.005 V | ss_hot | schematic: input stage |
+| input_high | at least 1.215 V | 1.346 V | ss_hot | schematic: input stage |
+| switch_isat | at least 105 mA at ss | 83.6 mA, missed | ss_hot | schematic: switch |
+| package_pout | at least 8 dBm | 7.56 dBm, missed | ss_cold | configured: extracted core and network, bonded |
+| package_h2 | at most -30 dBc | -40.8 dBc | ss_hot | configured: extracted core and network, bonded |
+| package_peak | at most 4.5 V | 4.07 V | ff_cold | configured: extracted core and network, bonded |
+| package_ripple | at most 100 mV | 45.0 mV | ff_cold | configured: extracted core and network, bonded |
+| drive_margin | at most 1 dB | 60.3 dB, missed | ss_cold | configured: extracted core and network, bonded |
+| package_stopped | at most -40 dBm | -202.7 dBm | ff_cold | configured: extracted core and network, bonded |
 
-The core's own configuration ends SIGNOFF PASS: DRC and LVS pass on the core
-and its four blocks, and its row pout_core gives 10.92 dBm at tt, 8.96 dBm at
-ss_hot, 8.58 dBm at ss_cold and 12.47 dBm at ff_cold on Magic's unmerged
-extraction. Its planted layout fault is caught by LVS, and the amplifier's
-planted driver fault, drawn in the layout as well as written in the schematic,
-is caught by peak_edges on the drawn core, and its planted feed-coil slip
-(52.5 nH for 5.25 nH) by the model row. The amplifier's configuration ends
-SIGNOFF OPEN with switch_isat unmet. What is not met or not
+Bonded (package bench), the output at 0.8 Vpp is 10.55 dBm at tt, 8.65 at
+ss_hot, 7.56 at ss_cold and 11.96 at ff_cold. At 0.4 Vpp it stays within
+0.13 dB of that at tt, ss_hot and ff_cold, but at ss_cold the amplifier stops
+(-52.7 dBm), so package_pout and drive_margin are missed there. The
+package_h2 figure at ss_cold, -42.1 dBc, is that of the 0.8 Vpp carrier; at
+0.4 Vpp the second harmonic is -47.8 dBc of a -52.7 dBm output. The attempts
+are in doc/failures.rst, section "Drive margin at ss_cold".
+
+The core's configuration ends SIGNOFF PASS: DRC and LVS pass on the core and
+its four blocks, and its row pout_core gives 10.81 dBm at tt, 8.99 dBm at
+ss_hot, 8.38 dBm at ss_cold and 12.07 dBm at ff_cold on the merged extraction
+with the network's capacitors and the board model as schematics. The
+network's configuration ends SIGNOFF PASS: DRC and LVS pass on kau_network,
+and trap_rejection is 36.0 dB at tt, 27.6 dB at ss_hot and ss_cold and
+31.0 dB at ff_cold on its extraction. The core's planted layout fault is
+caught by LVS, the amplifier's planted driver fault, drawn in the layout as
+well as written in the schematic, is caught by peak_edges on the drawn core,
+and its planted feed-coil slip (42.5 nH for 4.25 nH of the feed coil on the
+board) by the model row. The amplifier's configuration ends SIGNOFF OPEN with
+switch_isat, package_pout and drive_margin unmet. What is not met or not
 built stands in signoff/pending, and each design failure is in
 doc/failures.rst. The layout is pictured in doc/kau_core_layout.png and
-described in layout/kau_core.rst.
+described in layout/kau_core.rst. `.ci/run` on a clean clone with an empty
+HOME took 1205 s.
 
 ## Design values
 
@@ -97,10 +129,14 @@ described in layout/kau_core.rst.
 |---|---|---|
 | on-duty at the switch threshold | 0.30 at tt, held by the driver's servo | in the ideal finite-feed solution tuned for 0.3, the peak stays at 2.56 to 2.68 vdd for a duty of 0.2 to 0.4 |
 | feed inductance | 5.25 nH, Q 15 | w Lf / R = 0.33 with the shunt capacitance gives q = 1.1 |
-| drain load | 88 ohm, +16 ohm reactive | the series resonator's own 12 ohm loss plus a match from 50 to 76 ohm |
-| shunt capacitance | 4.58 pF at 1.5 V on the extracted core (model bench, tt): 1.19 pF switch (switch bench, schematic), 3.04 pF MIM (two 27.4 um units), 0.36 pF drawn drain wiring | w C R = 2.3 at 88 ohm, where a choke-fed design would allow only 0.36 pF |
+| drain load | 88.0 + j21.5 ohm on the drawn capacitors as extracted (network bench, tt), 88.0 + j15.2 ohm on their schematic | the series resonator's own 12 ohm loss plus a match from 50 to 76 ohm, with the pads counted |
+| shunt capacitance | 4.73 pF at 1.5 V (model bench, tt): 4.58 pF on the extracted core (1.19 pF switch by the switch bench on the schematic, 3.04 pF MIM in two 27.4 um units, 0.36 pF drawn drain wiring) and the 0.15 pF drain pad | w C R = 2.35 at 88 ohm, where a choke-fed design would allow only 0.36 pF |
 | switch | nfet_g5v0d10v5, 2.4 mm in 96 fingers of 25 um (eight groups of twelve), L 0.5 um | saturation current at 1.35 V at the slow corners, and poly delay of about 8 ps a finger with contacts at both ends |
-| core area | 29,687 um2 (404.2 by 73.4 um) | reported by the sign-off of the core, binds nothing |
+| load network on the die | C0 0.99 pF (22 um MIM), Ct 0.86 pF (20.5 um MIM) in kau_network | retuned with the pads: the series coil stays at 31.8 nH for a loaded Q of 2, the trap coil is 7 nH with a 1 nH ground wire of its own, and the match coil 2.28 nH |
+| pads | 0.15 pF each, 0.6 pF on the four vss pads | the bonding of the architecture's section "The amplifier as it is bonded" |
+| decoupling | 400 pF between vdd and vss, half behind 1.5 ohm | each switch turn-on draws 8 to 10 pC in under 100 ps; the damped half stops the ring with the 1 nH supply wire |
+| core area | 96,975 um2 (406.85 by 238.355 um) | reported by the sign-off of the core, most of it the decoupling; binds nothing |
+| network area | 1,397.8 um2 (49.22 by 28.40 um) | reported by the sign-off of the network |
 
 ## Set-up
 
@@ -114,13 +150,17 @@ do all the set-up:
                   # compiles the model, runs the pa bench at tt
     make check    # runs the measurement and model tests
 
-`make layout` draws the core from layout/ into build/layout, and `make merged`
-extracts it through `signoff extract` and merges its parallel fingers into
+`make layout` draws the core and the network's capacitors from layout/ into
+build/layout, and `make merged` extracts the core through `signoff extract`
+(with the library of layout/extract.toml) and merges its parallel fingers into
 build/merged/kau_core.spice, the netlist that the sign-off simulates.
 `make picture` redraws doc/kau_core_layout.png with $PYTHON_EXE's KLayout
-module. `make BENCH CORNER=ss_hot` runs any bench at one corner (pa, aged, keyed,
-startup, loop, network, switch, driver, input, enable), and `make signoff`
-runs the whole sign-off. `make model` compiles the Verilog-A model
+module. `make BENCH CORNER=ss_hot` runs any bench at one corner (pa, package, aged,
+keyed, startup, loop, network, switch, driver, input, enable), and `make
+signoff` runs the whole sign-off. `make carrier`, outside CI, runs the bonded
+amplifier at nine carrier levels and at 863, 900 and 928 MHz at every corner
+(benches/carrier.toml) and prints the lowest working level and the output
+across the band (doc/datasheet.rst, section "Integration"). `make model` compiles the Verilog-A model
 (model/kauswitchamp.va) with OpenVAF into build/model, and `signoff sim
 signoff/kauswitchamp.toml model --corner tt` runs its bench at one corner.
 `make sweep` runs the model's feed-inductance sweep with three transistor
@@ -142,11 +182,11 @@ its CPU time.
 
 | folder | content |
 |---|---|
-| circuits | one subcircuit a block, the drawn core kau_core, and the top kauswitchamp |
+| circuits | one subcircuit a block, the drawn core kau_core, the drawn network capacitors kau_network, the board model kau_board and the top kauswitchamp |
 | layout | one Magic Tcl script a block and the core's, the procedures they share (procs.tcl), the layout notes, the finger merge and the picture script |
 | benches | ngspice decks, the bench list shared by the configurations, and the configuration of the crossings |
 | kaumeas | the Python measurements that the benches' post scripts run, the model bench, the sweep and the plots |
 | model | the Verilog-A model and the decks of the model bench's block runs |
 | tests | measurement and netlist tests; tests/cases holds small inputs the project wrote, tests/faults the planted circuit and layout faults |
-| signoff | the configurations of the amplifier and of the core, the locked limits and the pending list |
+| signoff | the configurations of the amplifier, the core and the network, the locked limits and the pending list |
 | doc | datasheet with its plots, design review, design failures, benches and CPU time, crossings, sweep |
