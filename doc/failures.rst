@@ -504,7 +504,8 @@ which with the decoupling holds 1,191 devices against the merged netlist's 97.
 In a CI run on a clean clone, its pa runs took about 15 minutes each at tt,
 ss_hot and ss_cold (10.80, 8.83 and 9.04 dBm, where the merged netlist gives
 9.00 dBm at ss_cold in a run of its own), and at ff_cold the switch threshold
-search, a DC sweep of the whole circuit, was still in gmin stepping after
-25 minutes. That run was stopped. signoff/kau_core.toml now names the merged
+search, a DC sweep of the whole circuit, was still in gmin stepping after 25
+minutes. That run was stopped. signoff/kau_core.toml now names the merged
 netlist as the core's extraction, as the amplifier's configuration does, and
-make merged extracts through a library of its own (layout/extract.toml).
+make merged extracts through layout/extract.toml, whose library and limits
+that configuration includes.
