@@ -1,9 +1,8 @@
-import subprocess
 import sys
 from pathlib import Path
 
 from kaumeas.carrier import lowest_level
-from kaumeas.runs import printed
+from kaumeas.runs import printed, run
 from kaumeas.waves import MeasureError
 
 CONFIG = "benches/carrier.toml"
@@ -21,10 +20,8 @@ def sweep(corner, name, values):
     listed = ",".join(f"{value:g}" for value in values)
     # signoff sim exits non-zero when a level gives no figure, which is an answer here, so the
     # log's lines count: a level with no line at all fails in printed()
-    with open(log, "w") as output:
-        subprocess.run(["signoff", "sim", CONFIG, "carrier", "--corner", corner, "--at",
-                        f"{name}={listed}", "--out", str(FOLDER / f"{corner}_{name}"), "-j", "8"],
-                       stdout=output, stderr=subprocess.STDOUT, check=False)
+    run(["signoff", "sim", CONFIG, "carrier", "--corner", corner, "--at", f"{name}={listed}",
+         "--out", str(FOLDER / f"{corner}_{name}"), "-j", "8"], log, check=False)
     text = log.read_text()
     return {value: printed(text, "carrier", corner, {name: value}).get("pout_dbm") for value in values}
 

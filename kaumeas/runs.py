@@ -4,11 +4,12 @@ import subprocess
 from kaumeas.waves import MeasureError
 
 
-def run(command, log, cwd="."):
-    """One command outside the sign-off, its output in log; a non-zero exit fails."""
+def run(command, log, cwd=".", check=True):
+    """One command outside the sign-off, its output in log; a non-zero exit fails unless check is
+    false, for a command whose log is read line by line instead."""
     with open(log, "w") as output:
         done = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT, check=False)
-    if done.returncode != 0:
+    if check and done.returncode != 0:
         raise MeasureError(f"{' '.join(map(str, command))} exited with {done.returncode}, see {log}")
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from kaumeas.runs import printed
+from kaumeas.runs import printed, run
 from kaumeas.waves import MeasureError
 
 LOG = """pa tt temp=-40.0: vth_v=0.87832..0.87832, pout_dbm=11.029, drain_eff_pct=54.803
@@ -32,3 +32,13 @@ def test_figures_without_conditions():
     assert printed(text, "model", "ss_hot")["err_db"] == 0.2
     with pytest.raises(MeasureError, match="no model line at ff_cold"):
         printed(text, "model", "ff_cold")
+
+
+def test_run_fails_on_a_non_zero_exit(tmp_path):
+    with pytest.raises(MeasureError, match="exited with 1"):
+        run(["false"], tmp_path / "log")
+
+
+def test_run_without_check_leaves_the_log_to_be_read(tmp_path):
+    run(["sh", "-c", "echo carrier tt: pout_dbm=1; exit 1"], tmp_path / "log", check=False)
+    assert (tmp_path / "log").read_text() == "carrier tt: pout_dbm=1\n"
