@@ -125,5 +125,6 @@ The package and carrier times were taken on this version, with the direct
 decoupling merged into one device and each damped unit into one; the others
 were taken before the decoupling was drawn and were not taken again. The whole
 of `.ci/run` on a clean clone with an empty HOME took 1205 s of wall time on
-eight cores, with the model compiled, the tests, layout, extraction and the
-three sign-off runs, the model bench at four corners and its fault among them.
+eight cores (1417 s in a later run of the same circuits, with the same
+figures), with the model compiled, the tests, layout, extraction and the three
+sign-off runs, the model bench at four corners and its fault among them.

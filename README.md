@@ -121,7 +121,8 @@ switch_isat, package_pout and drive_margin unmet. What is not met or not
 built stands in signoff/pending, and each design failure is in
 doc/failures.rst. The layout is pictured in doc/kau_core_layout.png and
 described in layout/kau_core.rst. `.ci/run` on a clean clone with an empty
-HOME took 1205 s.
+HOME took 1205 s, and 1417 s on the version with the core's library
+shared (layout/extract.toml), with the same figures.
 
 ## Design values
 
