@@ -62,11 +62,12 @@ $(BENCHES): deps merged model
 signoff: deps merged model
 	signoff run $(CONFIG)
 
-# once-off runs at the crossings of the ranges, outside CI
-CROSSINGS := ss_cold_high ff_hot_low ss_hot_rc_low ff_cold_rc_high
-crossings: deps
+# once-off runs at the crossings of the ranges, and mismatch on the drawn core at ss_cold, outside CI
+CROSSINGS := ss_cold_high ff_hot_low ss_hot_rc_low ff_cold_rc_high ss_cold_rc_low ss_cold_rc_typical
+crossings: deps merged
 	for bench in pa keyed startup loop network switch driver input enable; do \
 	  for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner | head -n 1; \
 	  done; \
 	done
+	signoff sim benches/mismatch.toml pa package --corner ss_cold | head -n 2

@@ -3,18 +3,20 @@
 .subckt kau_driver in gate on vdd vss
 
 
-* schmitt trigger, 0.36 V of hysteresis centred on the input stage's rest
-* with the carrier stopped the input stage sits at its own trip point (0.61 to 0.78 V over the
-* corners), inside the band, so this stage holds a rail and the pulse former sees no edge
+* schmitt trigger, 0.31 to 0.51 V of hysteresis over the corners
+* with the carrier stopped this stage holds a rail, so the pulse former sees no edge
 * two fingers a device, and as many in the squaring inverter: with one, the stacked pfets lifted
 * the drawn output so late at ss_cold (1.35 V, -40 C) that squared and squared_b were runts
 * and the ramp never reset
+* the pfets are low-threshold: standard ones sit near threshold at ss and -40 C, where their slow
+* rise against the hysteresis pfet left the output high for under a third of the period and no
+* time to reset the ramp; at L 0.35 they gain little when hot
 xschmitt_n1 schmitt_n in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xschmitt_n2 schmitt in schmitt_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xschmitt_n3 vdd schmitt schmitt_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xschmitt_p1 schmitt_p in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xschmitt_p2 schmitt in schmitt_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xschmitt_p3 vss schmitt schmitt_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xschmitt_p1 schmitt_p in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
+xschmitt_p2 schmitt in schmitt_p vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
+xschmitt_p3 vss schmitt schmitt_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
 xsquare_n squared schmitt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xsquare_p squared schmitt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xsquare_b_n squared_b squared vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
@@ -34,11 +36,14 @@ xramp_r ramp_head ramp vss sky130_fd_pr__res_high_po w=0.35 l=0.7
 xramp_n ramp squared_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xramp_c ramp vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-* late and started, equal inverters so their delays cancel in the width
+* late and started, equal nfets so their delays cancel in the width
+* started's pfet is doubled for its long track to the nand: its slow rise otherwise ate into the
+* squared carrier's high phase, which bounds each pulse, and at ss and -40 C with the kit's
+* resistors low the pulses ran wide and narrow in turn
 xlate_n late ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlate_p late ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstart_n started squared_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstart_p started squared_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstart_p started squared_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * servo bias, about 20 uA at tt
 * the always-on pfet in the diode leg matches the switch in the charging leg

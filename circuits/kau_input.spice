@@ -7,7 +7,7 @@ xfeedback amplified in vss kau_input_feedback
 
 * restorer, two inverters
 * the common-source output is not rail to rail at 0.4 vpp, and at ss_cold the schmitt trigger's
-* low threshold is 0.25 V, so these square it for the trigger
+* low threshold is 0.46 V, so these square it for the trigger
 * two, so that out is high while parked, as the amplifier's own output is
 * the first's pfet is twice its nfet: three times settled 0.4 and 0.8 vpp at ss_cold bonded but
 * left the duty servo creeping there, so the model bench's drive run never settled

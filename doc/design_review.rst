@@ -102,10 +102,10 @@ switch, which is not built yet, so nothing covers them today.
        pulse former's AND reading high, so the switch stays on and the next
        release rings the drain.
      - high
-     - A Schmitt trigger with 0.36 V of hysteresis, centred on the input
-       stage's rest at every corner, restores the level ahead of the pulse
-       former. The keyed bench holds each carrier stop for 150 ns, past the
-       bias recovery.
+     - A Schmitt trigger with 0.31 to 0.51 V of hysteresis over the corners
+       restores the level ahead of the pulse former and holds a rail while
+       the carrier is stopped. The keyed bench holds each carrier stop for
+       150 ns, past the bias recovery.
      - keyed bench, project rows gate_stopped (ten mismatch samples at tt)
        and driver_static (every corner) on the gate of the extracted core
    * - B
@@ -230,3 +230,9 @@ switch, which is not built yet, so nothing covers them today.
        corner before it is fixed.
      - not built yet (steps in signoff/pending); rows steps_largest,
        steps_smallest and steps_range once the segmented switch exists
+   * - 22
+     - At ss, 1.35 V and -40 C with low or typical passives the Schmitt
+       trigger's slow rise left squared low too briefly to reset the ramp.
+     - high
+     - Low-threshold Schmitt pfets, started's pfet doubled.
+     - rows cold_pout and cold_package_pout (signoff/kau_crossings.toml)

@@ -496,6 +496,73 @@ vdd and on en, 0.6 pF on the four vss pads, each to the board's ground) and the
 default integration, both ran, and ss_cold gave 8.567 dBm in either bench at
 0.8 Vpp.
 
+Stopped at ss and -40 C with resistors and capacitors low
+----------------------------------------------------------
+
+At ss, 1.35 V and -40 C the sign-off corner takes the kit's resistors and
+capacitors high. With them low, the switch gate crossed its threshold once in
+the pa run's 20-period window (-118 dBm) and, bonded, not at all; with them
+typical the pa run gave 8.45 dBm but, bonded, the output did not settle and
+the drain reached 4.81 V at 1.35 V (pa and package at ss_cold_rc_low and
+ss_cold_rc_typical, signoff/kau_crossings.toml, extracted core, merged).
+
+Cause: in a copy of the pa run at ss_cold_rc_low with the driver's nodes
+saved, the Schmitt trigger's output was above half of vdd for 0.29 of a period
+(0.34 with typical and 0.38 with high passives). Its standard pfets sit near
+threshold at 1.35 V and -40 C, so its rise against the hysteresis pfet took
+204 ps (20 to 80%) against a fall of 82 ps, and its low threshold was 0.25 V.
+squared was low for under a third of the period, squared_b peaked at 1.22 V,
+the ramp's reset left the ramp at 0.35 to 0.45 V, and the carrier watch's
+high_time was never reset, so the servo's control rested near 0 V. The low
+resistors lift the common-source stage's output against the restorer's trip,
+which took the last of the margin.
+
+Tried on copies of the extracted netlist with devices changed, each at
+ss_cold with the three sets of passives, at ss_hot, tt and ff_cold (pa deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+     - kept
+   * - Schmitt trigger's pfets twice as wide
+     - squared high for 0.48 of a period at ss_cold_rc_low, but 0.40 at ss_cold
+       and 0.32 at ss_hot, too short to hold a pulse: no pulse at ss_cold
+     - no
+   * - pulse former set by an edge detector and cleared once the ramp has run
+     - the latch could not re-arm within a period at ss: one pulse every second
+       period at every ss corner
+     - no
+   * - ramp cleared as soon as it trips, or by an inverter of its own
+     - the clearing still needed squared's short low phase, and each stopped at
+       ss_cold_rc_low
+     - no
+   * - Schmitt trigger's pfets low-threshold (L 0.35) at the old widths, or
+       at 0.75 of them
+     - squared high for 0.40 of a period at ss_cold; at 0.75 the pulse at
+       ss_cold_rc_low filled squared's high phase in some periods and swung
+       from 250 to 450 ps (7.7 dBm, unsettled)
+     - no
+   * - 0.75 of the widths and started's pfet doubled
+     - steady on ideal supplies, but bonded the pulse at ss_cold still swung
+       with a five-period pattern
+     - no
+   * - 0.6 of the widths and started's pfet doubled
+     - steady at every corner, on ideal supplies and bonded
+     - yes
+
+Fix: the Schmitt trigger's pfets are pfet_01v8_lvt at L 0.35 (4.8, 4.8 and
+2.4 um). A low threshold gains most where the standard pfet sits near
+threshold, at 1.35 V and -40 C, and the longer channel gives the gain back
+when hot. Its thresholds are now 0.46 and 0.97 V at ss_cold, 0.65 and 1.00 V
+at tt, 0.60 and 0.91 V at ss_hot and 0.71 and 1.08 V at ff_cold (a 100 ns
+ramp up and down at the driver's input, schematic). started's pfet is 8 um,
+because its slow rise on the long track to the nand cut each pulse short of
+squared's high phase. After the change the pa runs give 9.44 and 9.44 dBm at
+ss_cold_rc_low and ss_cold_rc_typical, 9.31 dBm at ss_cold, and bonded
+9.23, 9.13 and 8.97 dBm (pa and package, extracted core, merged).
+
 The core's sign-off on Magic's own extraction
 ---------------------------------------------
 

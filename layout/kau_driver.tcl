@@ -18,9 +18,9 @@ set driver_devices {
     xschmitt_n1  nfet_01v8        {w 2 l 0.15 nf 2 viagb 100}
     xschmitt_n2  nfet_01v8        {w 2 l 0.15 nf 2 viagb 100}
     xschmitt_n3  nfet_01v8        {w 1 l 0.15 nf 2 viagb 100}
-    xschmitt_p1  pfet_01v8        {w 4 l 0.15 nf 2 viagt 100}
-    xschmitt_p2  pfet_01v8        {w 4 l 0.15 nf 2 viagt 100}
-    xschmitt_p3  pfet_01v8        {w 2 l 0.15 nf 2 viagt 100}
+    xschmitt_p1  pfet_01v8_lvt    {w 2.4 l 0.35 nf 2 viagt 100}
+    xschmitt_p2  pfet_01v8_lvt    {w 2.4 l 0.35 nf 2 viagt 100}
+    xschmitt_p3  pfet_01v8_lvt    {w 1.2 l 0.35 nf 2 viagt 100}
     xsquare_n    nfet_01v8        {w 2 l 0.15 nf 2 viagb 100}
     xsquare_p    pfet_01v8        {w 4 l 0.15 nf 2 viagt 100}
     xsquare_b_n  nfet_01v8        {w 3 l 0.15 nf 2 viagb 100}
@@ -32,7 +32,7 @@ set driver_devices {
     xramp_s      pfet_01v8        {w 8 l 0.15 nf 4 viagt 100}
     xramp_f      pfet_01v8        {w 1 l 0.15 nf 1 viagt 100}
     xstart_n     nfet_01v8        {w 2 l 0.15 nf 1 viagb 100}
-    xstart_p     pfet_01v8        {w 4 l 0.15 nf 1 viagt 100}
+    xstart_p     pfet_01v8        {w 4 l 0.15 nf 2 viagt 100}
     xhigh_n      nfet_01v8        {w 1 l 0.15 nf 1 viagb 100}
     xhigh_p      pfet_01v8        {w 1 l 0.15 nf 1 viagt 100}
     xhigh_r      res_high_po_0p35 {w 0.35 l 19}
@@ -80,8 +80,8 @@ set height 27.6
 # an nfet and a pfet sharing their west ring side, the gate column
 proc pair {n p x {height 0.5}} {
     global dev parameters y0 y1
-    mos $n nfet_01v8 $x $y0 s [dict get $parameters $n]
-    mos $p pfet_01v8 $x $y1 n [dict get $parameters $p]
+    mos $n [dict get $::types $n] $x $y0 s [dict get $parameters $n]
+    mos $p [dict get $::types $p] $x $y1 n [dict get $parameters $p]
     foreach name [list $n $p] {
         gate $name
         combs $name $height
@@ -282,6 +282,13 @@ join_bars xschmitt_p2 a xschmitt_p3 a
 set in_1 [column xschmitt_n1 xschmitt_p1]
 set in_2 [column xschmitt_n2 xschmitt_p2]
 column xschmitt_n3 xschmitt_p3
+
+# the low-threshold pfets' last gate pad on the channel side stands alone, under the metal1 minimum area
+foreach name {xschmitt_p1 xschmitt_p2 xschmitt_p3} {
+    set x [lindex [fingers $name] end]
+    set y [expr {[lindex $dev($name,ring) 1] + $pad_offset}]
+    rect m1 [expr {$x - 0.19}] [expr {$y - 0.115}] [expr {$x + 0.19}] [expr {$y + 0.115}]
+}
 
 # the feedback devices' vdd and vss drops, in a gap of their own
 set gap $east
@@ -555,7 +562,7 @@ via v3 [expr {$sx1 + 0.2}] [expr {$sy1 + 0.2}] [expr {$sx2 - 0.2}] [expr {$sy2 -
 # wells of the pfet row and of the last stage
 set low $y1
 foreach {name type params} $driver_devices {
-    if {$type eq "pfet_01v8" && ![string match xfinal* $name] && $name ne "xramp_s"} {
+    if {[string match pfet_01v8* $type] && ![string match xfinal* $name] && $name ne "xramp_s"} {
         set low [expr {min($low, [lindex $dev($name,ring) 1])}]
     }
 }
