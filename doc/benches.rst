@@ -124,7 +124,7 @@ schematic at tt; the driver bench holds three drivers with their switches over
 The package and carrier times were taken on this version, with the direct
 decoupling merged into one device and each damped unit into one; the others
 were taken before the decoupling was drawn and were not taken again. The whole
-of `.ci/run` on a clean clone with an empty HOME took 1205 s of wall time on
-eight cores (1417 s in a later run of the same circuits, with the same
-figures), with the model compiled, the tests, layout, extraction and the three
-sign-off runs, the model bench at four corners and its fault among them.
+of `.ci/run` on a clean clone with an empty HOME took 1404 s of wall time on
+eight cores, with the model compiled, the tests, layout, extraction and the
+four sign-off runs (the amplifier, the core, the network and the crossings
+kept as rows), the model bench at four corners and its fault among them.

@@ -4,14 +4,14 @@ kauswitchamp datasheet
 kauswitchamp is a 900 MHz class-E power amplifier for the transmitter of a
 wireless sensor node on SKY130. It takes the carrier from a 50 ohm source and
 delivers at least 8 dBm into 50 ohm from a 1.35 to 1.65 V supply over -40 to
-125 C, 10.9 dBm at typical. Its load network has a finite DC feed: a 5.25 nH
+125 C, 11.0 dBm at typical. Its load network has a finite DC feed: a 5.25 nH
 feed coil near resonance with the shunt capacitance replaces the usual choke,
 so the wide switch's own drain capacitance is part of the shunt and the
 switch's off-state peak stays under the 4.5 V limit at 1.65 V. EN parks the
 switch off.
 
 The active circuit (input stage, driver, switch, enable and supply
-decoupling) is one drawn cell, kau_core, 406.85 by 238.355 um. The load
+decoupling) is one drawn cell, kau_core, 408.33 by 238.355 um. The load
 network's capacitors C0 and Ct are a drawn cell of their own, kau_network,
 49.22 by 28.40 um, and its coils are on the board. The section "Integration"
 gives the pads, bonding and ground that every figure here assumes.
@@ -114,17 +114,19 @@ same corner. Rows with a range ran ten fixed-seed mismatch samples at tt.
 
 .. include:: characteristics.rst
 
-Three rows and a stretch row are missed. switch_isat, the switch's saturation
+Two rows and a stretch row are missed. switch_isat, the switch's saturation
 current at a gate of 1.35 V at the slow corners, is 83.6 mA at ss_hot against
 the 105 mA that the architecture asked as a margin over the switch's peak
 current. Three larger switches met it but cost output power at the slow
 corners and 1.8 to 2.6 points of PAE at tt, so the drawn switch stays at 2.4
 mm (Design failures, "Switch saturation current at the slow corners").
-package_pout and drive_margin are missed at ss_cold, where the bonded
-amplifier gives 7.56 dBm at 0.8 Vpp and stops at 0.4 Vpp (section
-"Integration"). The PAE stretch of 40% is missed at 30.3%, as the
-architecture's budget of 36% foresaw. The model's aged stretch (0.4 dB) is met
-at 0.33 dB.
+drive_margin is missed at ss_cold, where the bonded amplifier gives 8.97 dBm
+at 0.8 Vpp but stops at 0.4 Vpp (section "Integration"). The PAE stretch of
+40% is missed at 30.9%, as the architecture's budget of 36% foresaw. The
+model's aged stretch (0.4 dB) is met at 0.29 dB. At ss, 1.35 V and -40 C with
+the kit's resistors and capacitors low and typical, the crossings' rows of
+signoff/kau_crossings.toml give 9.44 and 9.44 dBm on ideal supplies and 9.23
+and 9.13 dBm bonded (the document "Crossings").
 
 Integration
 -----------
@@ -207,23 +209,22 @@ network, bonded as above; the peak at 1.65 V):
 =================  ================  ========  ========  ========  ========
 row                limit             tt        ss_hot    ss_cold   ff_cold
 =================  ================  ========  ========  ========  ========
-package_pout       at least 8 dBm    10.55     8.65      7.56      11.96
-package_h2         at most -30 dBc   -47.1     -40.8     -42.1     -41.0
-package_peak       at most 4.5 V     3.96      3.82      3.87      4.07
-package_ripple     at most 100 mV    37.5      36.7      34.5      45.0
-drive_margin       at most 1 dB      0.01      0.13      60.3      -0.00
-package_stopped    at most -40 dBm   -218.6    -221.8    -244.0    -202.7
+package_pout       at least 8 dBm    10.68     8.81      8.97      12.12
+package_h2         at most -30 dBc   -47.4     -41.6     -42.0     -41.2
+package_peak       at most 4.5 V     3.99      3.85      3.92      4.10
+package_ripple     at most 100 mV    38.7      38.2      37.6      45.2
+drive_margin       at most 1 dB      -0.00     0.04      61.8      -0.00
+package_stopped    at most -40 dBm   -218.4    -227.6    -244.4    -202.7
 =================  ================  ========  ========  ========  ========
 
-Bonded, the output falls by 0.33 dB at tt, 0.29 dB at ss_hot, 0.82 dB at
-ss_cold and 0.34 dB at ff_cold against the pa run on ideal supplies. At
-ss_cold the amplifier gives 7.56 dBm at 0.8 Vpp, under the 8 dBm row, and
-after the carrier falls to 0.4 Vpp it stops (-52.7 dBm), so package_pout and
-drive_margin are missed there; the package_h2 figure at ss_cold is that of
-the 0.8 Vpp carrier. Four attempts at the input path and two further sizes are
-in Design failures, "Drive margin at ss_cold". With the carrier stopped at its
-mean the output is below -200 dBm at every corner, so the ground bounce does
-not keep the amplifier running.
+Bonded, the output falls by 0.36 dB at tt, 0.31 dB at ss_hot, 0.35 dB at
+ss_cold and 0.37 dB at ff_cold against the pa run on ideal supplies. At
+ss_cold the amplifier gives 8.97 dBm at 0.8 Vpp, and after the carrier falls
+to 0.4 Vpp it stops (-52.9 dBm), so drive_margin is missed there; the
+package_h2 figure at ss_cold is that of the 0.8 Vpp carrier. Four attempts at
+the input path and two further sizes are in Design failures, "Drive margin at
+ss_cold". With the carrier stopped at its mean the output is below -200 dBm at
+every corner, so the ground bounce does not keep the amplifier running.
 
 The lowest carrier level and the output across the band come from `make
 carrier` on this version (benches/carrier.toml, outside CI): the bonded
@@ -236,20 +237,17 @@ circuit behind 50 ohm, and the band runs are at 0.8 Vpp.
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
 corner   lowest  0.15    0.2     0.25    0.3     0.35    0.4     0.5     0.6     0.8     863 MHz  900 MHz  928 MHz
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
-tt       0.15    10.52   10.52   10.52   10.53   10.53   10.53   10.54   10.54   10.55   10.78    10.55    10.16
-ss_hot   0.15    8.46    8.46    8.46    8.48    8.50    8.53    8.57    8.61    8.65    9.02     8.65     8.18
-ss_cold  0.8     -56.86  -54.94  -53.80  -53.22  -52.84  -52.68  -       -       7.56    -        7.56     -
-ff_cold  0.3     11.96   11.96   -       11.96   11.96   11.96   11.96   11.96   11.96   11.92    11.96    11.81
+tt       0.15    10.68   10.68   10.68   10.68   10.68   10.68   10.68   10.68   10.68   10.94    10.68    10.27
+ss_hot   0.15    8.70    8.72    8.74    8.76    8.77    8.78    8.79    8.80    8.81    9.24     8.81     8.34
+ss_cold  0.5     -56.86  -54.94  -53.80  -53.24  -       -       8.96    8.94    8.97    9.53     8.97     8.38
+ff_cold  0.15    12.12   12.12   12.12   12.12   12.12   12.12   12.12   12.12   12.12   12.11    12.12    11.93
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =======  =======
 
-A dash is a run that gave no figure. At ss_cold the output did not settle at
-0.5 and 0.6 Vpp (7.80 then 3.07 dBm, 3.14 then -4.68 dBm), at 863 MHz
-(8.32 then 8.40 dBm) or at 928 MHz (4.52 then -0.62 dBm), and from 0.15 to
-0.4 Vpp the amplifier gives no output, so at ss_cold it works at 0.8 Vpp and
-900 MHz alone. At ff_cold the run at 0.25 Vpp stopped ngspice at 44 ns on a
-timestep too small at vdd_wire, a failed simulation rather than a circuit
-result, and the lowest level counts from the top, so it stands at 0.3 Vpp
-although 0.15 and 0.2 Vpp give 11.96 dBm.
+A dash is a run that gave no figure. At ss_cold the output at 0.35 Vpp did
+not settle (-53.11 then -52.98 dBm), the run at 0.4 Vpp stopped ngspice at
+64 ns on a timestep too small at vss, a failed simulation rather than a
+circuit result, and from 0.15 to 0.3 Vpp the amplifier gives no output, so
+at ss_cold it works from 0.5 Vpp up, across the band.
 
 Typical characteristics
 -----------------------
@@ -266,21 +264,21 @@ Typical characteristics
    model fitted at tt (make plots).
 
 In the sign-off's pa run at tt on the extracted core and network, the switch
-turns on with the drain at 0.54 V, and the drain peaks at 3.59 V at 1.5 V.
+turns on with the drain at 0.51 V, and the drain peaks at 3.62 V at 1.5 V.
 
 EN timing and start-up
 ----------------------
 
 EN raised with the carrier running brings the output within 1 dB of its
-settled level in 41 ns at tt, 47 ns at ss_hot, 33 ns at ss_cold and 33 ns at
+settled level in 33 ns at tt, 40 ns at ss_hot, 26 ns at ss_cold and 33 ns at
 ff_cold (startup bench, extracted core and network, sign-off run; the row
 allows 1000 ns).
 
 With EN low the enable clamp holds the switch gate below 0.01 mV and the
-output is below -135 dBm at every corner with the carrier running (keyed
+output is below -133 dBm at every corner with the carrier running (keyed
 bench, extracted core and network, sign-off run). EN edges, a carrier stopped high or low
 and a supply ramp with EN high never hold the switch on: the drain stays under
-4.13 V at 1.65 V through the whole sequence (peak_edges), and with the carrier
+4.17 V at 1.65 V through the whole sequence (peak_edges), and with the carrier
 stopped the gate rests below 0.01 mV (driver_static).
 
 Aged operation
@@ -289,9 +287,9 @@ Aged operation
 The aged bench repeats ss_hot (1.35 V, 125 C) with every switch device's
 threshold raised 2.5% through the kit's own threshold parameter and its
 mobility cut so that saturation current falls 9% in all, both measured on a
-copy of one switch group before the amplifier runs. Output power falls by 0.24
+copy of one switch group before the amplifier runs. Output power falls by 0.22
 dB on the extracted core and network against the 0.8 dB limit. The model, with
-the on-resistance of the aged switch copy, gives 0.33 dB at ss_hot against its
+the on-resistance of the aged switch copy, gives 0.29 dB at ss_hot against its
 0.4 dB stretch.
 
 Model
@@ -338,19 +336,20 @@ driver power           the same plain-load run, vdd supply
 =====================  ==========================================================
 
 It then runs the transistor pa bench at the same corner and prints err_db, the
-absolute difference in output power. In the sign-off run it agrees within 0.29
-dB at tt, 0.16 dB at ss_hot, 0.40 dB at ss_cold and 0.16 dB at ff_cold, above
-the transistors except at ss_cold. The model's drain efficiency is 1.0 point
-above the transistors' at tt and 0.9 at ff_cold, 1.0 below at ss_hot and 5.7
-below at ss_cold, where the fitted on-resistance (10.2 ohm) carries the
+absolute difference in output power. In the sign-off run it agrees within 0.27
+dB at tt, 0.16 dB at ss_hot, 0.28 dB at ss_cold and 0.16 dB at ff_cold, above
+the transistors at every corner. The model's drain efficiency is 0.9 point
+above the transistors' at tt and at ff_cold, 1.1 below at ss_hot and 3.1
+below at ss_cold, where the fitted on-resistance (5.4 ohm) carries the
 switch's weak gate drive. The model leaves out the gate's charge through the
 gate-drain capacitance, about 2 pC an edge, which lifts the drain by 0.4 V at
 turn-on and was worth about 0.2 dB at tt in a scratch calculation.
 
 The planted circuit fault feed_coil_decimal_slip writes the board's feed coil
 as 42.5 nH for 4.25 nH (43.5 nH with its bond wire for 5.25 nH). The model,
-refitted from the faulty network, misses the transistors by 0.69 dB at tt and
-by 0.69 to 0.91 dB over the corners, so the sign-off's model row fails.
+refitted from the faulty network, misses the transistors by 0.59 dB at tt,
+0.60 dB at ss_hot, 0.35 dB at ss_cold and 0.62 dB at ff_cold, so the
+sign-off's model row fails.
 
 Feed-inductance sweep
 ---------------------
@@ -365,7 +364,7 @@ Feed-inductance sweep
 4.5 nH to 250 nH. The results and the three transistor checks are in
 the document "Feed-inductance sweep". At a fixed design duty the peak
 hardly depends on the feed, while the tuned shunt falls from 5.3 pF to 0.6 pF
-and output power from 11.0 to 3.1 dBm toward a choke.
+and output power from 11.1 to 3.1 dBm toward a choke.
 
 Design values
 -------------
@@ -373,7 +372,7 @@ Design values
 ================================  ===========================================  ==================================================
 quantity                          value                                        reason
 ================================  ===========================================  ==================================================
-feed inductance                   5.25 nH, Q 15 (1.98 ohm), its 1 nH bond      w Lf / R = 0.34 and q = 1.1 with the shunt; within 0.1 dB of the sweep's most power, clear of the end of the tuned family near 4.3 nH
+feed inductance                   5.25 nH, Q 15 (1.98 ohm), its 1 nH bond      w Lf / R = 0.34 and q = 1.1 with the shunt; within 0.15 dB of the sweep's most power, clear of the end of the tuned family near 4.3 nH
                                   wire counted in
 drain load                        87.95 + j21.5 ohm at 900 MHz on the drawn    P R / vdd^2 = 0.91 gives 18.9 mW at 1.35 V before the network's 19% loss and the switch's, enough for 8 dBm at the slow corners; a lower load raises the switch current past what 2.4 mm carries there
                                   capacitors, extracted (network bench, tt);
@@ -381,8 +380,8 @@ drain load                        87.95 + j21.5 ohm at 900 MHz on the drawn    P
 shunt at the drain                4.73 pF at 1.5 V (model bench, tt): 4.58 pF  w C R = 2.35; a choke-fed design would allow 0.36 pF, less than the switch alone
                                   from the extracted core with EN low and
                                   0.15 pF from the drain pad
-on-duty                           0.30 at the switch threshold at tt, 0.28     the tuned network's peak moves only between 2.56 and 2.68 vdd for duties of 0.2 to 0.4
-                                  to 0.35 over the corners
+on-duty                           0.32 at the switch threshold at tt, 0.30     the tuned network's peak moves only between 2.56 and 2.68 vdd for duties of 0.2 to 0.4
+                                  to 0.39 over the corners
 switch                            nfet_g5v0d10v5, 2.4 mm in 96 fingers of      saturation current at the slow corners, poly delay of about 8 ps a finger contacted at both ends
                                   25 um, L 0.5 um
 series resonator                  31.8 nH, Q 15 (12.0 ohm), its 1 nH wire      loaded Q 2 at the drain load; C0 is 0.11 pF below the unpadded 1.10 pF because the resonator pad lifts the node behind it
@@ -407,8 +406,8 @@ came out at 0.36 pF against the 0.6 pF estimated in the schematic. Adding it
 back would bring the drain at turn-on nearer zero, but 0.45 pF more shunt cost
 about 0.5 dB of output power at tt in a scratch calculation of the same
 class-E analysis (switch fitted from the small-signal on-resistance, not a
-committed run), and ss_cold has only 0.37 dB over its 8 dBm limit in the sign-
-off run. The design keeps the smaller shunt.
+committed run), and ss_hot, the worst corner, has 1.13 dB over its 8 dBm
+limit in the sign-off run. The design keeps the smaller shunt.
 
 Layout and area
 ---------------
@@ -417,7 +416,7 @@ Layout and area
 
    kau_core as drawn by layout/kau_core.tcl.
 
-kau_core measures 406.85 by 238.355 um (96,975 um2, the area figure of the
+kau_core measures 408.33 by 238.355 um (97,327 um2, the area figure of the
 sign-off run of signoff/kau_core.toml), most of it the decoupling. The switch
 is eight groups of twelve 25 um fingers placed symmetrically about one drain
 bus, inside a p+ guard ring, with the shunt MIM on the drain bus and the

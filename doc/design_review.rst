@@ -210,9 +210,8 @@ switch, which is not built yet, so nothing covers them today.
        bond wire.
      - rows drive_margin, package_stopped and package_ripple at every corner;
        the runs at 0.4, 0.6, 0.7 and 0.8 Vpp at ss_cold in the design
-       failures. drive_margin and package_pout are still open at ss_cold,
-       where the output is 7.56 dBm at 0.8 Vpp and -52.7 dBm at 0.4 Vpp
-       (signoff/pending)
+       failures. drive_margin is still open at ss_cold, where the output is
+       8.97 dBm at 0.8 Vpp and -52.9 dBm at 0.4 Vpp (signoff/pending)
    * - 20
      - The segment latch follows the pulse former while the pulse reaches
        each segment 60 to 170 ps later, so a code change can cut a segment's

@@ -484,6 +484,11 @@ in a changing pattern to period 449, with the servo's control moving between
 0.03 and 0.47 V. The pulse former, the carrier watch and the servo at ss_cold
 with the bonded supply and ground are where the next attempt must look.
 
+Since the mend of the section "Stopped at ss and -40 C with resistors and
+capacitors low", the package bench at ss_cold gives 8.97 dBm at 0.8 Vpp, so
+package_pout is met there, but after the fall to 0.4 Vpp the output is still
+-52.9 dBm and drive_margin stays open (sign-off run of `.ci/run`).
+
 Bonded runs at ff_cold
 ----------------------
 
@@ -501,10 +506,11 @@ Stopped at ss and -40 C with resistors and capacitors low
 
 At ss, 1.35 V and -40 C the sign-off corner takes the kit's resistors and
 capacitors high. With them low, the switch gate crossed its threshold once in
-the pa run's 20-period window (-118 dBm) and, bonded, not at all; with them
-typical the pa run gave 8.45 dBm but, bonded, the output did not settle and
-the drain reached 4.81 V at 1.35 V (pa and package at ss_cold_rc_low and
-ss_cold_rc_typical, signoff/kau_crossings.toml, extracted core, merged).
+the pa run's 20-period window, so pa gave no figure, and bonded it did not
+switch at all; with them typical the pa run gave 8.45 dBm but, bonded, the
+output did not settle and the drain reached 4.81 V at 1.35 V (pa and package
+at ss_cold_rc_low and ss_cold_rc_typical, signoff/kau_crossings.toml,
+extracted core, merged).
 
 Cause: in a copy of the pa run at ss_cold_rc_low with the driver's nodes
 saved, the Schmitt trigger's output was above half of vdd for 0.29 of a period
@@ -517,8 +523,9 @@ high_time was never reset, so the servo's control rested near 0 V. The low
 resistors lift the common-source stage's output against the restorer's trip,
 which took the last of the margin.
 
-Tried on copies of the extracted netlist with devices changed, each at
-ss_cold with the three sets of passives, at ss_hot, tt and ff_cold (pa deck):
+Tried at ss_cold with the three sets of passives, at ss_hot, tt and ff_cold,
+on copies of the extracted netlist with devices changed, and the last three on
+the rebuilt layout (pa deck, and the package deck for the bonded runs):
 
 .. list-table::
    :header-rows: 1
@@ -560,8 +567,9 @@ at tt, 0.60 and 0.91 V at ss_hot and 0.71 and 1.08 V at ff_cold (a 100 ns
 ramp up and down at the driver's input, schematic). started's pfet is 8 um,
 because its slow rise on the long track to the nand cut each pulse short of
 squared's high phase. After the change the pa runs give 9.44 and 9.44 dBm at
-ss_cold_rc_low and ss_cold_rc_typical, 9.31 dBm at ss_cold, and bonded
-9.23, 9.13 and 8.97 dBm (pa and package, extracted core, merged).
+ss_cold_rc_low and ss_cold_rc_typical and 9.31 dBm at ss_cold, and bonded
+9.23, 9.13 and 8.97 dBm (sign-off runs of `.ci/run`, extracted core, merged).
+The ten mismatch samples at ss_cold are in the document "Crossings".
 
 The core's sign-off on Magic's own extraction
 ---------------------------------------------

@@ -20,26 +20,26 @@ Results
 -------
 
 From `make sweep` on the current circuits. Power, efficiency and peak are the
-model's at tt (1.5 V, 27 C, switch fitted as a duty of 0.262 and 3.23 ohm);
+model's at tt (1.5 V, 27 C, switch fitted as a duty of 0.276 and 3.15 ohm);
 the peak at 1.65 V uses the same fit. The aged loss is the model's at ss_hot.
 
 ========  =====  =======  =====  =====  =========  ======  =====  ======  =======  ========
 feed nH   q      wLf/R    wCR    X/R    shunt pF   pout    eff    peak    peak     aged
                                                    dBm     %      1.5 V   1.65 V   loss dB
 ========  =====  =======  =====  =====  =========  ======  =====  ======  =======  ========
-4.5       1.146  0.289    2.631  -0.11  5.29       10.92   54.0   3.46    3.86     0.35
-4.75      1.121  0.305    2.608  0.06   5.24       10.96   54.6   3.46    3.85     0.35
-5.25      1.096  0.338    2.468  0.21   4.96       10.85   55.5   3.47    3.86     0.34
-6         1.071  0.386    2.260  0.35   4.54       10.62   56.6   3.49    3.88     0.32
-7         1.047  0.450    2.028  0.48   4.08       10.32   57.7   3.50    3.90     0.29
-8.5       1.018  0.546    1.764  0.63   3.55       9.89    59.0   3.53    3.92     0.26
-10        0.995  0.643    1.570  0.74   3.16       9.53    60.1   3.54    3.93     0.24
-13        0.958  0.836    1.303  0.91   2.62       8.91    61.6   3.56    3.95     0.21
-18        0.911  1.157    1.042  1.12   2.10       8.15    63.3   3.58    3.96     0.17
-27        0.847  1.736    0.802  1.36   1.61       7.22    65.0   3.59    3.97     0.14
-45        0.761  2.893    0.598  1.64   1.20       6.13    66.6   3.58    3.95     0.11
-90        0.633  5.787    0.431  1.98   0.87       4.81    67.7   3.52    3.89     0.08
-250       0.444  16.07    0.315  2.34   0.63       3.11    65.5   3.30    3.63     0.05
+4.5       1.146  0.289    2.631  -0.11  5.29       11.07   54.4   3.49    3.89     0.31
+4.75      1.121  0.305    2.608  0.06   5.24       11.11   55.0   3.49    3.89     0.31
+5.25      1.096  0.338    2.468  0.21   4.96       10.99   55.9   3.50    3.89     0.30
+6         1.071  0.386    2.260  0.35   4.54       10.76   56.9   3.51    3.91     0.28
+7         1.047  0.450    2.028  0.48   4.08       10.44   58.1   3.53    3.92     0.26
+8.5       1.018  0.547    1.764  0.63   3.55       10.01   59.4   3.55    3.94     0.24
+10        0.995  0.643    1.570  0.74   3.16       9.63    60.4   3.57    3.95     0.21
+13        0.958  0.836    1.303  0.91   2.62       9.01    61.9   3.59    3.97     0.18
+18        0.911  1.157    1.042  1.12   2.09       8.23    63.5   3.60    3.98     0.15
+27        0.847  1.736    0.802  1.36   1.61       7.29    65.2   3.61    3.98     0.12
+45        0.761  2.893    0.597  1.64   1.20       6.18    66.8   3.59    3.97     0.09
+90        0.633  5.787    0.431  1.98   0.87       4.85    67.8   3.53    3.90     0.07
+250       0.444  16.07    0.315  2.34   0.63       3.14    65.5   3.30    3.64     0.05
 ========  =====  =======  =====  =====  =========  ======  =====  ======  =======  ========
 
 Below about 4.3 nH there is no tuned network at a duty of 0.3. The tuner
@@ -58,16 +58,16 @@ it with that copy's pa run.
 =======  ========  ==========  ================  ======
 feed nH  MIM side  model dBm   transistors dBm   err dB
 =======  ========  ==========  ================  ======
-4.5      31.9 um   10.87       10.70             0.17
-5.25     30.6 um   10.96       10.78             0.17
-7        26.7 um   10.10       9.94              0.16
+4.5      31.9 um   10.95       10.78             0.17
+5.25     30.6 um   11.02       10.85             0.16
+7        26.7 um   10.15       10.00             0.15
 =======  ========  ==========  ================  ======
 
 The MIM side is that of each of the switch's two square units; sides over
 30 um are past the kit generator's largest unit and would be drawn as three
-units, which a schematic does not need. The model stays 0.16 to 0.17 dB above
+units, which a schematic does not need. The model stays 0.15 to 0.17 dB above
 the transistors across the three networks, the same sign and size as at the
-design point on the extracted core and network (0.29 dB at tt). Points beyond
+design point on the extracted core and network (0.27 dB at tt). Points beyond
 about 27 nH cannot be checked with this core: their tuned shunt is below the
 1.2 pF that the switch brings by itself.
 
@@ -75,7 +75,7 @@ Reading the sweep
 -----------------
 
 At a fixed duty of 0.3 the peak hardly depends on the feed. The model's peak
-at 1.65 V stays between 3.86 and 3.97 V from 4.5 nH to 45 nH, because every
+at 1.65 V stays between 3.89 and 3.99 V from 4.5 nH to 45 nH, because every
 network is retuned for the same duty, at which even the choke solution peaks
 near 2.6 vdd. What the feed changes is how much capacitance the network wants
 and how much power it delivers for that peak. The tuned shunt falls from

@@ -43,92 +43,98 @@ every pad). The top kauswitchamp joins kau_core, kau_network and kau_board.
 
 The figures below are from the sign-off runs of `.ci/run` on a clean clone of
 this version's circuits, layout and benches (`signoff run` on
-signoff/kauswitchamp.toml, signoff/kau_core.toml and signoff/kau_network.toml),
-taken before this table was written. The rows that drive the whole amplifier
-ran on the drawn core, extracted by Magic with its parallel fingers merged
-(`make merged`), and on the drawn network capacitors as the sign-off extracts
-them, with the board model's coils, bond wires and pads
-(circuits/kau_board.spice). The sign-off labels these rows "configured", its
-label for a run in which every cell with a layout ran on its extraction. The
-block rows ran on the block schematics, and the sign-off labels them
-"schematic"; so does it the model rows, because the model bench fits from the
-switch's schematic. The pa, aged, keyed, startup and model benches hold the
-die's vdd and vss on ideal supplies; the package rows bond them
-(benches/package.inc). The worst corner is given. Peak rows run at 1.65 V.
+signoff/kauswitchamp.toml, signoff/kau_core.toml, signoff/kau_network.toml and
+signoff/kau_crossings.toml), taken before this table was written. The rows
+that drive the whole amplifier ran on the drawn core, extracted by Magic with
+its parallel fingers merged (`make merged`), and on the drawn network
+capacitors as the sign-off extracts them, with the board model's coils, bond
+wires and pads (circuits/kau_board.spice). The sign-off labels these rows
+"configured", its label for a run in which every cell with a layout ran on its
+extraction. The block rows ran on the block schematics, and the sign-off
+labels them "schematic"; so does it the model rows, because the model bench
+fits from the switch's schematic. The pa, aged, keyed, startup and model
+benches hold the die's vdd and vss on ideal supplies; the package rows bond
+them (benches/package.inc). The worst corner is given. Peak rows run at 1.65 V.
 
 | row | limit | worst value | corner | netlist, as the sign-off labels it |
 |---|---|---|---|---|
-| pout | at least 8 dBm | 8.37 dBm | ss_cold | configured: extracted core and network |
-| drain_eff | at least 35% | 48.4% | ss_cold | configured: extracted core and network |
-| pae | at least 28% at tt | 30.3% | tt | configured: extracted core and network |
-| peak | at most 4.5 V, mismatch at tt | 4.10 V | tt, sample 2 of 10 | configured: extracted core and network |
-| peak_corners | at most 4.5 V | 4.12 V | ff_cold | configured: extracted core and network |
-| peak_edges | at most 4.5 V | 4.13 V | ff_cold | configured: extracted core and network |
-| h2 | at most -30 dBc | -39.0 dBc | ss_cold | configured: extracted core and network |
-| aged_loss | at most 0.8 dB at ss_hot | 0.24 dB | ss_hot | configured: extracted core and network |
-| supply | at most 50 mW at tt | 40.2 mW | tt | configured: extracted core and network |
-| function_tt | at least 10 dBm at tt | 10.88 dBm | tt | configured: extracted core and network |
-| keyed_off | at most -40 dBm | -135.4 dBm | ss_cold | configured: extracted core and network |
-| startup | at most 1000 ns | 46.7 ns | ss_hot | configured: extracted core and network |
+| pout | at least 8 dBm | 9.13 dBm | ss_hot | configured: extracted core and network |
+| drain_eff | at least 35% | 49.4% | ss_hot | configured: extracted core and network |
+| pae | at least 28% at tt | 30.9% | tt | configured: extracted core and network |
+| peak | at most 4.5 V, mismatch at tt | 4.10 V | tt, sample 5 of 10 | configured: extracted core and network |
+| peak_corners | at most 4.5 V | 4.17 V | ff_cold | configured: extracted core and network |
+| peak_edges | at most 4.5 V | 4.17 V | ff_cold | configured: extracted core and network |
+| h2 | at most -30 dBc | -40.4 dBc | ss_hot | configured: extracted core and network |
+| aged_loss | at most 0.8 dB at ss_hot | 0.22 dB | ss_hot | configured: extracted core and network |
+| supply | at most 50 mW at tt | 41.0 mW | tt | configured: extracted core and network |
+| function_tt | at least 10 dBm at tt | 11.03 dBm | tt | configured: extracted core and network |
+| keyed_off | at most -40 dBm | -134.0 dBm | ss_cold | configured: extracted core and network |
+| startup | at most 1000 ns | 40.0 ns | ss_hot | configured: extracted core and network |
 | stability | at least 45 deg | 100.3 deg | ss_cold | schematic: input stage |
-| model | at most 0.5 dB | 0.40 dB | ss_cold | schematic: model fitted from block runs, against the extracted core and network |
-| pae_stretch (stretch) | at least 40% at tt | 30.3%, missed | tt | configured: extracted core and network |
-| model_aged (stretch) | at most 0.4 dB at ss_hot | 0.33 dB, met | ss_hot | schematic: model |
+| model | at most 0.5 dB | 0.28 dB | ss_cold | schematic: model fitted from block runs, against the extracted core and network |
+| pae_stretch (stretch) | at least 40% at tt | 30.9%, missed | tt | configured: extracted core and network |
+| model_aged (stretch) | at most 0.4 dB at ss_hot | 0.29 dB, met | ss_hot | schematic: model |
 
 Output power by corner (pa, extracted core and network, ideal supplies):
-10.88 dBm at tt, 8.94 at ss_hot, 8.37 at ss_cold and 12.30 at ff_cold.
+11.03 dBm at tt, 9.13 at ss_hot, 9.31 at ss_cold and 12.48 at ff_cold.
 
-Rows of the project's own configuration, from the same run:
+Rows of the project's own configurations, from the same run:
 
 | row | limit | worst value | corner | netlist, as the sign-off labels it |
 |---|---|---|---|---|
 | gate_stopped | at most 50 mV, mismatch at tt | 0.0001 mV | tt | configured: extracted core and network |
-| gate_fall_tt | at most 60 ps at tt | 57.6 ps | tt | configured: extracted core and network |
-| gate_fall_slow | at most 100 ps at ss | 82.2 ps | ss_cold | configured: extracted core and network |
+| gate_fall_tt | at most 60 ps at tt | 57.7 ps | tt | configured: extracted core and network |
+| gate_fall_slow | at most 100 ps at ss | 81.8 ps | ss_hot | configured: extracted core and network |
 | driver_static | at most 50 mV | 0.003 mV | ss_hot | configured: extracted core and network |
 | parked_gate | at most 50 mV | 0.005 mV | ss_hot | configured: extracted core and network |
 | network_h2 | at least 10 dB | 27.6 dB | ss_hot | configured: network capacitors extracted, board model |
-| input_low | at most 0.135 V | 0.005 V | ss_hot | schematic: input stage |
+| input_low | at most 0.135 V | 0.013 V | ss_hot | schematic: input stage |
 | input_high | at least 1.215 V | 1.346 V | ss_hot | schematic: input stage |
 | switch_isat | at least 105 mA at ss | 83.6 mA, missed | ss_hot | schematic: switch |
-| package_pout | at least 8 dBm | 7.56 dBm, missed | ss_cold | configured: extracted core and network, bonded |
-| package_h2 | at most -30 dBc | -40.8 dBc | ss_hot | configured: extracted core and network, bonded |
-| package_peak | at most 4.5 V | 4.07 V | ff_cold | configured: extracted core and network, bonded |
-| package_ripple | at most 100 mV | 45.0 mV | ff_cold | configured: extracted core and network, bonded |
-| drive_margin | at most 1 dB | 60.3 dB, missed | ss_cold | configured: extracted core and network, bonded |
+| package_pout | at least 8 dBm | 8.81 dBm | ss_hot | configured: extracted core and network, bonded |
+| package_h2 | at most -30 dBc | -41.2 dBc | ff_cold | configured: extracted core and network, bonded |
+| package_peak | at most 4.5 V | 4.10 V | ff_cold | configured: extracted core and network, bonded |
+| package_ripple | at most 100 mV | 45.2 mV | ff_cold | configured: extracted core and network, bonded |
+| drive_margin | at most 1 dB | 61.8 dB, missed | ss_cold | configured: extracted core and network, bonded |
 | package_stopped | at most -40 dBm | -202.7 dBm | ff_cold | configured: extracted core and network, bonded |
+| cold_pout | at least 8 dBm | 9.44 dBm | ss_cold_rc_low | configured: extracted core and network |
+| cold_package_pout | at least 8 dBm | 9.13 dBm | ss_cold_rc_typical | configured: extracted core and network, bonded |
 
-Bonded (package bench), the output at 0.8 Vpp is 10.55 dBm at tt, 8.65 at
-ss_hot, 7.56 at ss_cold and 11.96 at ff_cold. At 0.4 Vpp it stays within
-0.13 dB of that at tt, ss_hot and ff_cold, but at ss_cold the amplifier stops
-(-52.7 dBm), so package_pout and drive_margin are missed there. The
-package_h2 figure at ss_cold, -42.1 dBc, is that of the 0.8 Vpp carrier; at
-0.4 Vpp the second harmonic is -47.8 dBc of a -52.7 dBm output. The attempts
-are in doc/failures.rst, section "Drive margin at ss_cold".
+cold_pout and cold_package_pout run at ss, 1.35 V and -40 C with the kit's
+resistors and capacitors low and typical (signoff/kau_crossings.toml), the
+crossings at which the amplifier once stopped (doc/crossings.rst). They give
+9.44 and 9.44 dBm on ideal supplies and 9.23 and 9.13 dBm bonded.
+
+Bonded (package bench), the output at 0.8 Vpp is 10.68 dBm at tt, 8.81 at
+ss_hot, 8.97 at ss_cold and 12.12 at ff_cold. At 0.4 Vpp it stays within
+0.04 dB of that at tt, ss_hot and ff_cold, but at ss_cold the amplifier stops
+(-52.9 dBm), so drive_margin is missed there. The package_h2 figure at
+ss_cold, -42.0 dBc, is that of the 0.8 Vpp carrier; at 0.4 Vpp the second
+harmonic is -47.5 dBc of a -52.9 dBm output. The attempts are in
+doc/failures.rst, section "Drive margin at ss_cold".
 
 The core's configuration ends SIGNOFF PASS: DRC and LVS pass on the core and
-its four blocks, and its row pout_core gives 10.81 dBm at tt, 8.99 dBm at
-ss_hot, 8.38 dBm at ss_cold and 12.07 dBm at ff_cold on the merged extraction
+its four blocks, and its row pout_core gives 10.97 dBm at tt, 9.19 dBm at
+ss_hot, 9.36 dBm at ss_cold and 12.26 dBm at ff_cold on the merged extraction
 with the network's capacitors and the board model as schematics. The
 network's configuration ends SIGNOFF PASS: DRC and LVS pass on kau_network,
 and trap_rejection is 36.0 dB at tt, 27.6 dB at ss_hot and ss_cold and
-31.0 dB at ff_cold on its extraction. The core's planted layout fault is
-caught by LVS, the amplifier's planted driver fault, drawn in the layout as
-well as written in the schematic, is caught by peak_edges on the drawn core,
-and its planted feed-coil slip (42.5 nH for 4.25 nH of the feed coil on the
-board) by the model row. The amplifier's configuration ends SIGNOFF OPEN with
-switch_isat, package_pout and drive_margin unmet. What is not met or not
-built stands in signoff/pending, and each design failure is in
-doc/failures.rst. The layout is pictured in doc/kau_core_layout.png and
-described in layout/kau_core.rst. `.ci/run` on a clean clone with an empty
-HOME took 1205 s, and 1417 s on the version with the core's library
-shared (layout/extract.toml), with the same figures.
+31.0 dB at ff_cold on its extraction. The crossings' configuration ends
+SIGNOFF PASS. The core's planted layout fault is caught by LVS, the
+amplifier's planted driver fault, drawn in the layout as well as written in
+the schematic, is caught by peak_edges on the drawn core, and its planted
+feed-coil slip (42.5 nH for 4.25 nH of the feed coil on the board) by the
+model row. The amplifier's configuration ends SIGNOFF OPEN with switch_isat
+and drive_margin unmet. What is not met or not built stands in
+signoff/pending, and each design failure is in doc/failures.rst. The layout
+is pictured in doc/kau_core_layout.png and described in layout/kau_core.rst.
+`.ci/run` on a clean clone with an empty HOME took 1404 s.
 
 ## Design values
 
 | quantity | value | reason |
 |---|---|---|
-| on-duty at the switch threshold | 0.30 at tt, held by the driver's servo | in the ideal finite-feed solution tuned for 0.3, the peak stays at 2.56 to 2.68 vdd for a duty of 0.2 to 0.4 |
+| on-duty at the switch threshold | 0.32 at tt, held by the driver's servo | in the ideal finite-feed solution tuned for 0.3, the peak stays at 2.56 to 2.68 vdd for a duty of 0.2 to 0.4 |
 | feed inductance | 5.25 nH, Q 15 | w Lf / R = 0.33 with the shunt capacitance gives q = 1.1 |
 | drain load | 88.0 + j21.5 ohm on the drawn capacitors as extracted (network bench, tt), 88.0 + j15.2 ohm on their schematic | the series resonator's own 12 ohm loss plus a match from 50 to 76 ohm, with the pads counted |
 | shunt capacitance | 4.73 pF at 1.5 V (model bench, tt): 4.58 pF on the extracted core (1.19 pF switch by the switch bench on the schematic, 3.04 pF MIM in two 27.4 um units, 0.36 pF drawn drain wiring) and the 0.15 pF drain pad | w C R = 2.35 at 88 ohm, where a choke-fed design would allow only 0.36 pF |
@@ -136,7 +142,7 @@ shared (layout/extract.toml), with the same figures.
 | load network on the die | C0 0.99 pF (22 um MIM), Ct 0.86 pF (20.5 um MIM) in kau_network | retuned with the pads: the series coil stays at 31.8 nH for a loaded Q of 2, the trap coil is 7 nH with a 1 nH ground wire of its own, and the match coil 2.28 nH |
 | pads | 0.15 pF each, 0.6 pF on the four vss pads | the bonding of the architecture's section "The amplifier as it is bonded" |
 | decoupling | 400 pF between vdd and vss, half behind 1.5 ohm | each switch turn-on draws 8 to 10 pC in under 100 ps; the damped half stops the ring with the 1 nH supply wire |
-| core area | 96,975 um2 (406.85 by 238.355 um) | reported by the sign-off of the core, most of it the decoupling; binds nothing |
+| core area | 97,327 um2 (408.33 by 238.355 um) | reported by the sign-off of the core, most of it the decoupling; binds nothing |
 | network area | 1,397.8 um2 (49.22 by 28.40 um) | reported by the sign-off of the network |
 
 ## Set-up
@@ -168,7 +174,8 @@ signoff/kauswitchamp.toml model --corner tt` runs its bench at one corner.
 checks (doc/sweep.rst), and `make plots` runs a short set of pa runs and
 draws the datasheet's plots and its table of characteristics from the last
 sign-off run and sweep (doc/datasheet.rst). `make crossings` runs the benches once at the
-crossings of the ranges that the sign-off corners leave out (doc/crossings.rst).
+crossings of the ranges that the sign-off corners leave out, and ten mismatch
+samples at ss_cold on the drawn core (doc/crossings.rst).
 `.ci/run` installs what it uses, runs the tests and
 the whole sign-off on every configuration in signoff/, and prints the pending
 list.
@@ -185,9 +192,9 @@ its CPU time.
 |---|---|
 | circuits | one subcircuit a block, the drawn core kau_core, the drawn network capacitors kau_network, the board model kau_board and the top kauswitchamp |
 | layout | one Magic Tcl script a block and the core's, the procedures they share (procs.tcl), the layout notes, the finger merge and the picture script |
-| benches | ngspice decks, the bench list shared by the configurations, and the configuration of the crossings |
+| benches | ngspice decks, the bench list and the drawn cells shared by the configurations, and the configurations of the crossings and the mismatch run |
 | kaumeas | the Python measurements that the benches' post scripts run, the model bench, the sweep and the plots |
 | model | the Verilog-A model and the decks of the model bench's block runs |
 | tests | measurement and netlist tests; tests/cases holds small inputs the project wrote, tests/faults the planted circuit and layout faults |
-| signoff | the configurations of the amplifier, the core and the network, the locked limits and the pending list |
+| signoff | the configurations of the amplifier, the core, the network and the crossings kept as rows, the locked limits and the pending list |
 | doc | datasheet with its plots, design review, design failures, benches and CPU time, crossings, sweep |
