@@ -14,7 +14,7 @@ The active circuit (input stage, driver, switch, enable and supply
 decoupling) is one drawn cell, kau_core, 408.33 by 238.355 um. The load
 network's capacitors C0 and Ct are a drawn cell of their own, kau_network,
 49.22 by 28.40 um, and its coils are on the board. The section "Integration"
-gives the pads, bonding and ground that every figure here assumes.
+gives the pads and the bonding.
 
 Block diagram
 -------------
@@ -90,6 +90,8 @@ temperature                      -40 to 125 C
 carrier                          900 MHz, 0.8 Vpp open circuit behind 50 ohm, 100 ps edges
 EN                               0 or vdd through 1 kohm, 1 ns edges
 load                             50 ohm
+power-up                         the carrier starts after vdd and vdd_pa have settled
+                                 (20 ns after a 10 ns ramp in the keyed bench)
 ===============================  ================================================
 
 The sign-off corners are tt (1.5 V, 27 C), ss_hot (1.35 V, 125 C, resistors
@@ -131,9 +133,10 @@ and 9.13 dBm bonded (the document "Crossings").
 Integration
 -----------
 
-Every figure in this datasheet assumes the die bonded on the board as below.
-The board model is circuits/kau_board.spice; the supply, ground and enable
-wires are in benches/package.inc.
+The pads and the board's coils and wires below are in every run; the die's
+vdd, vss and en wires are in the package and carrier benches alone. The board
+model is circuits/kau_board.spice; the supply, ground and enable wires are in
+benches/package.inc.
 
 .. list-table:: Pads of the die
    :header-rows: 1
@@ -221,7 +224,10 @@ Bonded, the output falls by 0.36 dB at tt, 0.31 dB at ss_hot, 0.35 dB at
 ss_cold and 0.37 dB at ff_cold against the pa run on ideal supplies. At
 ss_cold the amplifier gives 8.97 dBm at 0.8 Vpp, and after the carrier falls
 to 0.4 Vpp it stops (-52.9 dBm), so drive_margin is missed there; the
-package_h2 figure at ss_cold is that of the 0.8 Vpp carrier. Four attempts at
+package_h2 figure at ss_cold is that of the 0.8 Vpp carrier. At 0.8 Vpp the
+switch gate's pulse is the same width within 5 ps in every period from the
+60th to the 100th at every corner (the switch gate of the sign-off's package
+runs, read above 0.8 V), so the output is a steady carrier. Four attempts at
 the input path and two further sizes are in Design failures, "Drive margin at
 ss_cold". With the carrier stopped at its mean the output is below -200 dBm at
 every corner, so the ground bounce does not keep the amplifier running.
@@ -269,17 +275,28 @@ turns on with the drain at 0.51 V, and the drain peaks at 3.62 V at 1.5 V.
 EN timing and start-up
 ----------------------
 
-EN raised with the carrier running brings the output within 1 dB of its
-settled level in 33 ns at tt, 40 ns at ss_hot, 26 ns at ss_cold and 33 ns at
-ff_cold (startup bench, extracted core and network, sign-off run; the row
-allows 1000 ns).
+On ideal supplies, EN raised with the carrier running brings the output
+within 1 dB of its settled level in 33 ns at tt, 40 ns at ss_hot, 26 ns at
+ss_cold and 33 ns at ff_cold (startup bench, extracted core and network,
+sign-off run; the row allows 1000 ns). No start-up run was made with the die
+bonded; bonded, the package bench at ss_cold reaches a steady pulse width
+(section "Integration").
 
-With EN low the enable clamp holds the switch gate below 0.01 mV and the
-output is below -133 dBm at every corner with the carrier running (keyed
-bench, extracted core and network, sign-off run). EN edges, a carrier stopped high or low
-and a supply ramp with EN high never hold the switch on: the drain stays under
-4.17 V at 1.65 V through the whole sequence (peak_edges), and with the carrier
-stopped the gate rests below 0.01 mV (driver_static).
+With EN low the enable clamp holds the switch gate below 0.01 mV, and on
+ideal supplies the output is below -133 dBm at every corner with the carrier
+running (keyed bench, extracted core and network, sign-off run). With the die
+bonded the carrier reaches the output through the die's ground wires at a far
+higher level, which no sign-off row measures.
+
+EN edges, a carrier stopped high or low and a supply ramp with EN high never
+hold the switch on: on ideal supplies the drain stays under 4.17 V at 1.65 V
+through the whole sequence (peak_edges), whose carrier starts 20 ns after the
+10 ns supply ramp, and with the carrier stopped the gate rests below 0.01 mV
+(driver_static). A carrier that already runs while the supplies ramp is
+outside the power-up condition of the section "Operating conditions" and is
+covered by no sign-off row; one bonded run at ff_cold and 1.65 V with the
+carrier running through a 10 ns ramp peaked at 4.15 V (a copy of the keyed
+deck on the extracted core, outside the sign-off).
 
 Aged operation
 --------------
