@@ -36,9 +36,9 @@ xramp_r ramp_head ramp vss sky130_fd_pr__res_high_po w=0.35 l=0.7
 xramp_n ramp squared_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xramp_c ramp vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-* late and started, equal nfets so their delays cancel in the width
-* started's pfet is doubled for its long track to the nand: its slow rise otherwise ate into the
-* squared carrier's high phase, which bounds each pulse, and at ss and -40 C with the kit's
+* late and started
+* started's pfet is twice late's for its long track to the nand: its slow rise otherwise ate into
+* the squared carrier's high phase, which bounds each pulse, and at ss and -40 C with the kit's
 * resistors low the pulses ran wide and narrow in turn
 xlate_n late ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlate_p late ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
