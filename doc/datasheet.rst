@@ -293,10 +293,9 @@ hold the switch on: on ideal supplies the drain stays under 4.17 V at 1.65 V
 through the whole sequence (peak_edges), whose carrier starts 20 ns after the
 10 ns supply ramp, and with the carrier stopped the gate rests below 0.01 mV
 (driver_static). A carrier that already runs while the supplies ramp is
-outside the power-up condition of the section "Operating conditions" and is
-covered by no sign-off row; one bonded run at ff_cold and 1.65 V with the
-carrier running through a 10 ns ramp peaked at 4.15 V (a copy of the keyed
-deck on the extracted core, outside the sign-off).
+outside the power-up condition of the section "Operating conditions", and
+with a fast ramp it can lift the drain above the 4.5 V limit, depending on
+its phase. No sign-off row covers it.
 
 Aged operation
 --------------
