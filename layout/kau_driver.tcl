@@ -144,10 +144,11 @@ proc output {n p targets} {
 proc single {name x} {
     global dev parameters y0 y1
     set params [dict get $parameters $name]
-    if {[string match nfet* [lindex [dict get $::types $name] 0]]} {
-        mos $name nfet_01v8 $x $y0 s $params
+    set type [dict get $::types $name]
+    if {[string match nfet* $type]} {
+        mos $name $type $x $y0 s $params
     } else {
-        mos $name pfet_01v8 $x $y1 n $params
+        mos $name $type $x $y1 n $params
     }
     gate $name
     combs $name
@@ -285,9 +286,7 @@ column xschmitt_n3 xschmitt_p3
 
 # the low-threshold pfets' last gate pad on the channel side stands alone, under the metal1 minimum area
 foreach name {xschmitt_p1 xschmitt_p2 xschmitt_p3} {
-    set x [lindex [fingers $name] end]
-    set y [expr {[lindex $dev($name,ring) 1] + $pad_offset}]
-    rect m1 [expr {$x - 0.19}] [expr {$y - 0.115}] [expr {$x + 0.19}] [expr {$y + 0.115}]
+    lone_pad [lindex [fingers $name] end] [expr {[lindex $dev($name,ring) 1] + $pad_offset}]
 }
 
 # the feedback devices' vdd and vss drops, in a gap of their own

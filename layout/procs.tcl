@@ -75,6 +75,11 @@ proc fingers {name} {
     lmap a [lrange $strips 0 end-1] b [lrange $strips 1 end] {expr {($a + $b) / 2}}
 }
 
+# a gate pad that stands alone, widened to the metal1 minimum area
+proc lone_pad {x y} {
+    rect m1 [expr {$x - 0.19}] [expr {$y - 0.115}] [expr {$x + 0.19}] [expr {$y + 0.115}]
+}
+
 # gate pads joined row by row, and by a spine on the west ring side
 proc gate {name} {
     global dev pad_offset
@@ -83,10 +88,8 @@ proc gate {name} {
     set low [expr {$ry1 + $pad_offset}]
     set high [expr {$ry2 - $pad_offset}]
     if {$dev($name,nf) == 1} {
-        # a lone pad is under the metal1 minimum area
-        set x [lindex $centres 0]
         foreach y [list $low $high] {
-            rect m1 [expr {$x - 0.19}] [expr {$y - 0.115}] [expr {$x + 0.19}] [expr {$y + 0.115}]
+            lone_pad [lindex $centres 0] $y
         }
         return
     }
